@@ -1,0 +1,127 @@
+* Clock generator
+.subckt clockgen clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
++ ph1r1 ph1r1b ph1r2 ph1r2b vdd vss
+
+* input buffer
+xclkn1 ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the 50 ohm clock line
+xclkp1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges with the nfet
+xclkn2 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one NOR input
+xclkp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+
+* phase 1 NOR: high while clk is high and ph2 has ended
+xnor1n1 n1 ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall sets the sampling instant
+xnor1n2 n1 p2late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
+xnor1p1 n1s ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the single pfet
+xnor1p2 n1 p2late n1s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack
+
+* early phase 1 and strobe
+xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ph1e output stage
+xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
+xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 ps fall into two reset gates and the wire
+xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balanced edges
+xstrn strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ six latch tails and the wire
+xstrp strobe ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strobe rise follows the ph1e fall by one stage
+
+* phase 1, delayed from ph1e
+xd1n1 d1a ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for the 0.4 ns lag of ph1
+xd1p1 d1a ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for the lag
+xd1n2 d1b d1a vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for the lag
+xd1p2 d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for the lag
+xph1bn ph1b d1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ph1b drives switch pfets and the ph1 stage
+xph1bp ph1b d1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+xph1n ph1 ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four boosters, twelve generators and the wire
+xph1p ph1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ balanced edges
+
+* non-overlap lag of ph1
+xl1n1 l1a ph1 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps 0.3 ns at ff
+xl1p1 l1a ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+xl1n2 p1late l1a vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
+xl1p2 p1late l1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+
+* phase 2 NOR: high while clk is low and ph1 has ended
+xnor2n1 n2 ck vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends ph2 on the clk rise
+xnor2n2 n2 p1late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
+xnor2p1 n2s ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack
+xnor2p2 n2 p1late n2s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack
+
+* early phase 2 for the next stage, then phase 2
+xph2ebn ph2eb n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ph2e output stage
+xph2ebp ph2eb n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
+xph2en ph2e ph2eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ next-stage switches and the output wire
+xph2ep ph2e ph2eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+xph2bn ph2b ph2e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ph2 lags ph2e by two stages
+xph2bp ph2b ph2e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+xph2n ph2 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ DAC gating, CMFB and the wire
+xph2p ph2 ph2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balanced edges
+
+* non-overlap lag of ph2
+xl2n1 l2a ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps 0.3 ns at ff
+xl2p1 l2a ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+xl2n2 p2late l2a vss vss sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
+xl2p2 p2late l2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+
+* delayed phase 2: rises about 1.7 ns after ph2, falls with it
+xdd1n dda ph2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage sets the decision window
+xdd1p dda ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
+xdd2n ddb dda vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
+xdd2p ddb dda vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
+xdd3n ddc ddb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
+xdd3p ddc ddb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
+xdd4n ddd ddc vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
+xdd4p ddd ddc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
+xdnan1 ph2db ph2 dds vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the generator switch pfets
+xdnan2 dds ddd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
+xdpan1 ph2db ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise of ph2db ends the reference phase
+xdpan2 ph2db ddd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
+xph2dn ph2d ph2db vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve generators' reset and reference switches
+xph2dp ph2d ph2db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+
+* range register, clocked on the rise of ph2
+xm1n range ph2b ma vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input gate, minimum
+xm1p range ph2 ma vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xm2n mb ma vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xm2p mb ma vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xm3n mf mb vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xm3p mf mb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xm4n mf ph2 ma vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate, minimum
+xm4p mf ph2b ma vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xs1n mb ph2 sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave input gate, minimum
+xs1p mb ph2b sa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xs2n sb sa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xs2p sb sa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xs3n sf sb vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xs3p sf sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xs4n sf ph2b sa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper gate, minimum
+xs4p sf ph2 sa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrqbn range_qb sb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ generator muxes and two gates
+xrqbp range_qb sb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+xrqn range_q range_qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ generator muxes, a gate and the encoder
+xrqp range_q range_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+
+* ph1 split by range
+xr1an ph1r1b ph1 r1s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, ph1r1b drives switch pfets
+xr1bn r1s range_qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
+xr1ap ph1r1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
+xr1bp ph1r1b range_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
+xr1n ph1r1 ph1r1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two boosters and 24 generator groups
+xr1p ph1r1 ph1r1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+xr2an ph1r2b ph1 r2s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
+xr2bn r2s range_q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
+xr2ap ph1r2b ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
+xr2bp ph1r2b range_q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
+xr2n ph1r2 ph1r2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MDAC vcm switches and 24 generator groups
+xr2p ph1r2 ph1r2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+
+* clock line wiring
+cw_ph1 ph1 vss 80f
+cw_ph1b ph1b vss 40f
+cw_ph1e ph1e vss 30f
+cw_ph2 ph2 vss 60f
+cw_ph2b ph2b vss 40f
+cw_ph2d ph2d vss 60f
+cw_ph2db ph2db vss 60f
+cw_strobe strobe vss 40f
+cw_ph1r1 ph1r1 vss 60f
+cw_ph1r2 ph1r2 vss 60f
+
+.ends clockgen
