@@ -1,7 +1,8 @@
 * Stage fixture
 
-* supply through the package
-vsupply vsup 0 {vdd}
+* supply through the package, held or ramped
+.param supply_start={vdd} ramp_start=1n ramp_time=1n
+vsupply vsup 0 pwl(0 {supply_start} {ramp_start} {supply_start} {ramp_start + ramp_time} {vdd})
 rsupply vsup vdd 0.2
 
 * references through their bond wires
@@ -35,10 +36,6 @@ rrange range_s range 1k
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* stage under test
-xdut vdd 0 vinp vinn vrefp vrefn vcm ibias trim2 trim1 trim0 range clk vresp vresn
-+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale
-
 * next stage: sampling switches on ph2e and 0.5 pF per side
 xnextinvn ph2eb ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnextinvp ph2eb ph2e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,10 +49,10 @@ cw_resp vresp 0 50f
 cw_resn vresn 0 50f
 
 * encoder by cosimulation, registering on the rise of CLK
-vreset reset_s 0 pwl(0 0 10n 0 10.1n {vdd})
+vreset reset_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
 aencoder_in [clk reset_s range_q t6 t5 t4 t3 t2 t1] [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] encoder_in
 aencoder [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_flag d_code2 d_code1 d_code0] encoder
 aencoder_out [d_flag d_code2 d_code1 d_code0] [flag code2 code1 code0] encoder_out
-.model encoder_in adc_bridge(in_low={0.35 * vdd} in_high={0.65 * vdd} rise_delay=50p fall_delay=50p)
+.model encoder_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p)
 .model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder.vvp"]
 .model encoder_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

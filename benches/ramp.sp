@@ -4,18 +4,25 @@
 .include ../spice/mdac.spice
 .include ../spice/flash.spice
 
+* stage under test
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias trim2 trim1 trim0 range clk vresp vresn
++ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale
+
 .param trim_bit2=1 trim_bit1=0 trim_bit0=0
 
-* differential ramp, 1 Vpp range up, 2 Vpp range down, then four range changes
-vinp_source vinp_s 0 pwl(0 0.6575 130n 0.6575 680n 1.1425 730n 1.125 780n 1.385 1530n 0.415
-+ 1580n 0.75 1630n 0.8 1680n 0.85 1730n 0.9 1780n 0.95 1830n 1.0 1880n 1.05 1930n 1.1 1980n 1.0 2030n 0.9 2070n 0.9)
-vinn_source vinn_s 0 pwl(0 1.1425 130n 1.1425 680n 0.6575 730n 0.675 780n 0.415 1530n 1.385
-+ 1580n 1.05 1630n 1.0 1680n 0.95 1730n 0.9 1780n 0.85 1830n 0.8 1880n 0.75 1930n 0.7 1980n 0.8 2030n 0.9 2070n 0.9)
+* differential ramp, 1 Vpp range up, 2 Vpp range down, then three more range changes
+vinp_source vinp_s 0 pwl(0 0.6575 80n 0.6575 480n 1.1425 530n 1.385 930n 0.415 980n 0.75 1030n 0.8
++ 1080n 0.95 1130n 1.05 1180n 1.1 1230n 1.0 1270n 1.0)
+vinn_source vinn_s 0 pwl(0 1.1425 80n 1.1425 480n 0.6575 530n 0.415 930n 1.385 980n 1.05 1030n 1.0
++ 1080n 0.85 1130n 0.75 1180n 0.7 1230n 0.8 1270n 0.8)
 
 * range: to 2 Vpp inside ph1, back inside ph2, to 2 Vpp inside ph2, back inside ph1
-vrange_source range_s 0 pwl(0 0 718n 0 718.2n {vdd} 1592n {vdd} 1592.2n 0 1742n 0 1742.2n {vdd} 1918n {vdd} 1918.2n 0)
+vrange_source range_s 0 pwl(0 0 468n 0 468.2n {vdd} 942n {vdd} 942.2n 0 1042n 0 1042.2n {vdd} 1168n {vdd} 1168.2n 0)
 
-.tran 0.2n 2062n
+* start the common-mode loop near its settled level to shorten warm-up
+.ic v(xdut.xmdac.xota.cmfb)=0.76
+
+.tran 0.2n 1262n
 .control
 save v(vinp_s) v(vinn_s) v(xdut.ph1e) v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 + v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn)

@@ -2,28 +2,28 @@
 
 .subckt strongarm inp inn strobe q qb vdd vss
 
-* strobe inverter
+* invert strobe
 XMIP strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail and four resets
 XMIN strobeb strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls in under 50 ps
 
-* tail and input pair
+* steer the tail current
 XMT tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair current for 2 ns at ss
-XMA da inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset sigma under 8 mV
-XMB db inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMA
+XMA da inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset sigma 4.7 mV at tt
+XMB db inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMA
 
-* regeneration
+* regenerate
 XMPA xa xb da vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration gain
 XMPB xb xa db vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMPA
-XMNA xa xb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration gain
-XMNB xb xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMNA
+XMNA xa xb vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, keeps its offset share low
+XMNB xb xa vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMNA
 
-* reset pull-downs
+* pull down in reset, da and db against kick-back
 XMRA xa strobeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets xa within ph1
 XMRB xb strobeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMRA
 XMKA da strobeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ kick-back, holds da low in reset
 XMKB db strobeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMKA
 
-* output buffers
+* buffer the outputs
 XMQ1P qn xb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light load on xb
 XMQ1N qn xb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on xb
 XMQ2P q qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF decode and bridge

@@ -1,0 +1,168 @@
+* MDAC switches and DAC decode
+.subckt mdac_switches q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b ph1r2 ph1r2b
++ b1p b2p b3p b4p b1n b2n b3n b4n xp xn outp outn vrefp vrefn vcm vcmi vdd vss
+
+* Reset the summing nodes
+xresetp xp ph1e vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 91 ohm at ss, standard vt for low leakage in ph2
+xresetn xn ph1e vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xresetp
+
+* Short the outputs to reset Cf
+xshortn outp ph1 outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ with the PMOS 605 ohm at ss
+xshortp outp ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, L 0.35 minimum
+
+* Decode level +1 of capacitor 1
+xplus1n0 dac1_plus_n q1 xplus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
+xplus1n1 xplus1_s0 q4 xplus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus1n2 xplus1_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus1p0 dac1_plus_n q1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
+xplus1p1 dac1_plus_n q4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xplus1p2 dac1_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xplusinv1n dac1_plus dac1_plus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
+xplusinv1p dac1_plus dac1_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Decode level -1 of capacitor 1
+xminus1n0 dac1_minus_n qb1 xminus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
+xminus1n1 xminus1_s0 qb4 xminus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus1n2 xminus1_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus1p0 dac1_minus_n qb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
+xminus1p1 dac1_minus_n qb4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xminus1p2 dac1_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xminusinv1n dac1_minus dac1_minus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
+xminusinv1p dac1_minus dac1_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Decode level 0 of capacitor 1
+* Both latches must have decided, so the level is 0 only on one q and the other qb.
+xzero1n0 xzero1_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by both branches, twice their width
+xzero1n1 dac1_zero_pre q1 xzero1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
+xzero1n2 xzero1_s1 qb4 xzero1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1n3 dac1_zero_pre qb1 xzero1_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1n4 xzero1_s2 q4 xzero1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1p0 dac1_zero_pre ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the switch off, small
+xzero1p1 dac1_zero_pre q1 xzero1_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero1p2 dac1_zero_pre qb4 xzero1_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero1p3 xzero1_s3 qb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero1p4 xzero1_s3 q4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzeroinv1n dac1_zero dac1_zero_pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two vcm NMOS gates, about 200 fF
+xzeroinv1p dac1_zero dac1_zero_pre vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives two vcm NMOS gates, about 200 fF
+xzerobuf1n dac1_zero_n dac1_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+xzerobuf1p dac1_zero_n dac1_zero vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+
+* Switch the plates of capacitor 1
+xrefp1p b1p dac1_plus_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=56 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 159 ohm at ss, lvt at L 0.35
+xrefn1n b1n dac1_plus vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 129 ohm at ss, lvt
+xrefn1p b1p dac1_minus vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 129 ohm at ss, lvt
+xrefp1n b1n dac1_minus_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=56 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 159 ohm at ss, lvt at L 0.35
+xcm1pn b1p dac1_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ with the PMOS 156 ohm at ss, NMOS carries two thirds
+xcm1pp b1p dac1_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half of the NMOS width, L 0.35 is the lvt minimum
+xcm1nn b1n dac1_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ same as above
+xcm1np b1n dac1_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
+
+* Decode level +1 of capacitor 2
+xplus2n0 dac2_plus_n q2 xplus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
+xplus2n1 xplus2_s0 q5 xplus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus2n2 xplus2_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus2p0 dac2_plus_n q2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
+xplus2p1 dac2_plus_n q5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xplus2p2 dac2_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xplusinv2n dac2_plus dac2_plus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
+xplusinv2p dac2_plus dac2_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Decode level -1 of capacitor 2
+xminus2n0 dac2_minus_n qb2 xminus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
+xminus2n1 xminus2_s0 qb5 xminus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus2n2 xminus2_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus2p0 dac2_minus_n qb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
+xminus2p1 dac2_minus_n qb5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xminus2p2 dac2_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xminusinv2n dac2_minus dac2_minus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
+xminusinv2p dac2_minus dac2_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Decode level 0 of capacitor 2
+* Both latches must have decided, so the level is 0 only on one q and the other qb.
+xzero2n0 xzero2_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by both branches, twice their width
+xzero2n1 dac2_zero_pre q2 xzero2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
+xzero2n2 xzero2_s1 qb5 xzero2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2n3 dac2_zero_pre qb2 xzero2_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2n4 xzero2_s2 q5 xzero2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2p0 dac2_zero_pre ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the switch off, small
+xzero2p1 dac2_zero_pre q2 xzero2_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero2p2 dac2_zero_pre qb5 xzero2_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero2p3 xzero2_s3 qb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero2p4 xzero2_s3 q5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzeroinv2n dac2_zero dac2_zero_pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two vcm NMOS gates, about 200 fF
+xzeroinv2p dac2_zero dac2_zero_pre vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives two vcm NMOS gates, about 200 fF
+xzerobuf2n dac2_zero_n dac2_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+xzerobuf2p dac2_zero_n dac2_zero vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+
+* Switch the plates of capacitor 2
+xrefp2p b2p dac2_plus_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=56 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 159 ohm at ss, lvt at L 0.35
+xrefn2n b2n dac2_plus vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 129 ohm at ss, lvt
+xrefn2p b2p dac2_minus vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 129 ohm at ss, lvt
+xrefp2n b2n dac2_minus_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=56 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 159 ohm at ss, lvt at L 0.35
+xcm2pn b2p dac2_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ with the PMOS 156 ohm at ss, NMOS carries two thirds
+xcm2pp b2p dac2_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half of the NMOS width, L 0.35 is the lvt minimum
+xcm2nn b2n dac2_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ same as above
+xcm2np b2n dac2_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
+
+* Decode level -1 of capacitor 3
+xminus3n0 dac3_minus_n qb3 xminus3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series pull the vrefp gate down in 0.3 ns
+xminus3n1 xminus3_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as above
+xminus3p0 dac3_minus_n qb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
+xminus3p1 dac3_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xminusinv3n dac3_minus dac3_minus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
+xminusinv3p dac3_minus dac3_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Decode level 0 of capacitor 3, also closed for 2 Vpp sampling
+xzero3n0 xzero3_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
+xzero3n1 dac3_zero_pre q3 xzero3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero3n2 dac3_zero_pre ph1r2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, smaller
+xzero3p0 xzero3_s1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the switch off, small
+xzero3p1 xzero3_s1 q3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero3p2 dac3_zero_pre ph1r2 xzero3_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzeroinv3n dac3_zero dac3_zero_pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two vcm NMOS gates, about 200 fF
+xzeroinv3p dac3_zero dac3_zero_pre vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives two vcm NMOS gates, about 200 fF
+xzerobuf3n dac3_zero_n dac3_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+xzerobuf3p dac3_zero_n dac3_zero vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+
+* Switch the plates of capacitor 3
+xrefn3p b3p dac3_minus vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 129 ohm at ss, lvt
+xrefp3n b3n dac3_minus_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=56 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 159 ohm at ss, lvt at L 0.35
+xcm3pn b3p dac3_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ with the PMOS 156 ohm at ss, NMOS carries two thirds
+xcm3pp b3p dac3_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half of the NMOS width, L 0.35 is the lvt minimum
+xcm3nn b3n dac3_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ same as above
+xcm3np b3n dac3_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
+
+* Decode level +1 of capacitor 4
+xplus4n0 dac4_plus_n q6 xplus4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series pull the vrefp gate down in 0.3 ns
+xplus4n1 xplus4_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as above
+xplus4p0 dac4_plus_n q6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
+xplus4p1 dac4_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
+xplusinv4n dac4_plus dac4_plus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
+xplusinv4p dac4_plus dac4_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+
+* Decode level 0 of capacitor 4, also closed for 2 Vpp sampling
+xzero4n0 xzero4_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
+xzero4n1 dac4_zero_pre qb6 xzero4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero4n2 dac4_zero_pre ph1r2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, smaller
+xzero4p0 xzero4_s1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the switch off, small
+xzero4p1 xzero4_s1 qb6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero4p2 dac4_zero_pre ph1r2 xzero4_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzeroinv4n dac4_zero dac4_zero_pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two vcm NMOS gates, about 200 fF
+xzeroinv4p dac4_zero dac4_zero_pre vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives two vcm NMOS gates, about 200 fF
+xzerobuf4n dac4_zero_n dac4_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+xzerobuf4p dac4_zero_n dac4_zero vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
+
+* Switch the plates of capacitor 4
+xrefp4p b4p dac4_plus_n vrefp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=56 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 159 ohm at ss, lvt at L 0.35
+xrefn4n b4n dac4_plus vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 129 ohm at ss, lvt
+xcm4pn b4p dac4_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ with the PMOS 156 ohm at ss, NMOS carries two thirds
+xcm4pp b4p dac4_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ half of the NMOS width, L 0.35 is the lvt minimum
+xcm4nn b4n dac4_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ same as above
+xcm4np b4n dac4_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
+
+* Estimate wire loads
+cw_ph2 ph2 vss 20f
+cw_vrefp vrefp vss 20f
+cw_vrefn vrefn vss 20f
+cw_vcm vcm vss 30f
+.ends mdac_switches
