@@ -18,7 +18,7 @@ XM9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps
 
 * Set the NMOS sink gate
 XM10 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ 20 uA
-XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1/7 of one sink half
+XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=7.7 ad=2.233 as=2.233 pd=15.98 ps=15.98   $ 1/7.3 of one sink half, centers the output CM on vcm
 
 * Set the NMOS cascode gate
 XM12 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 10 uA

@@ -7,7 +7,7 @@ xsw2 out2 gate vin vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 ad=8.7 as=8.7 pd=
 
 * Store vdd across the boost capacitor
 xcboot top bottom sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ about 1 pF, keeps the boost near 0.9 vdd against 150 fF of gate load
-xcharge vdd gate top top sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ well on top, wide so it clamps top while the gate catches up
+xcharge vdd gate top top sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ well on top, wide enough to clamp top within 1.95 V of the gate at turn-on (ff)
 xbottom bottom phb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the bottom plate down ahead of the gate
 
 * Place the capacitor between vin and the gate
@@ -19,7 +19,7 @@ xfollow pgate gate bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29
 xpgoff pgate ph vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens xpass in the off phase, small
 
 * Discharge the gate
-xshield gate vdd mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at vdd, eight times xoff so mid stays up while the gate falls
+xshield gate vdd mid vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at vdd, eight times xoff, lvt so mid stays within 1.95 V of the falling gate (ss)
 xoff mid phb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate below 0.3 V within 0.6 ns at ss
 xmidup mid phb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds mid at vdd in the on phase, minimum size
 .ends bootstrap

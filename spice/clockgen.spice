@@ -19,22 +19,28 @@ xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4
 xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
 xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 ps fall into two reset gates and the wire
 xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balanced edges
-xstrn strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ six latch tails and the wire
-xstrp strobe ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strobe rise follows the ph1e fall by one stage
+
+* strobe: rises as ph1e falls, falls once ph2e has fallen, so the DAC holds while the next stage samples
+xstrn1 strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall at the start of ph1
+xstrn2 strobe ck strs vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair, twice the single nfet
+xstrn3 strs ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair
+xstrp1 strp ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series with the pair below, sets the rise that samples the flash
+xstrp2 strobe ck strp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ parallel pair under xstrp1
+xstrp3 strobe ph2b strp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ parallel pair under xstrp1
 
 * phase 1, delayed from ph1e
-xd1n1 d1a ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for the 0.4 ns lag of ph1
-xd1p1 d1a ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for the lag
-xd1n2 d1b d1a vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel for the lag
-xd1p2 d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel for the lag
-xph1bn ph1b d1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ph1b drives switch pfets and the ph1 stage
-xph1bp ph1b d1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
-xph1n ph1 ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four boosters, twelve generators and the wire
-xph1p ph1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ balanced edges
+xd1n1 d1a ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first of four stages that set the 0.4 ns lag of ph1
+xd1p1 d1a ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+xd1n2 d1b d1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ph1b stage, fanout of six
+xd1p2 d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+xph1bn ph1b d1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 1.1 pF of generator and switch pfet gates
+xph1bp ph1b d1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ balanced edges
+xph1n ph1 ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four boosters, twelve generators and the wire, 0.5 pF
+xph1p ph1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ balanced edges
 
 * non-overlap lag of ph1
-xl1n1 l1a ph1 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel keeps 0.3 ns at ff
-xl1p1 l1a ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+xl1n1 l1a ph1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps 0.3 ns of non-overlap at ff
+xl1p1 l1a ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
 xl1n2 p1late l1a vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
 xl1p2 p1late l1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
 
@@ -60,7 +66,7 @@ xl2p1 l2a ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=0.84 ad=0.2436 as=0.2436 
 xl2n2 p2late l2a vss vss sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
 xl2p2 p2late l2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
 
-* delayed phase 2: rises about 1.7 ns after ph2, falls with it
+* delayed phase 2: rises about 1.7 ns after ph2, falls after the strobe so the generator reset takes the latch kick
 xdd1n dda ph2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage sets the decision window
 xdd1p dda ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
 xdd2n ddb dda vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
@@ -69,9 +75,9 @@ xdd3n ddc ddb vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=
 xdd3p ddc ddb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
 xdd4n ddd ddc vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage
 xdd4p ddd ddc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ starved stage
-xdnan1 ph2db ph2 dds vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the generator switch pfets
+xdnan1 ph2db p2late dds vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the generator switch pfets
 xdnan2 dds ddd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
-xdpan1 ph2db ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise of ph2db ends the reference phase
+xdpan1 ph2db p2late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise of ph2db ends the reference phase
 xdpan2 ph2db ddd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xph2dn ph2d ph2db vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve generators' reset and reference switches
 xph2dp ph2d ph2db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
@@ -121,6 +127,7 @@ cw_ph2b ph2b vss 40f
 cw_ph2d ph2d vss 60f
 cw_ph2db ph2db vss 60f
 cw_strobe strobe vss 40f
+cw_ph1eb ph1eb vss 10f
 cw_ph1r1 ph1r1 vss 60f
 cw_ph1r2 ph1r2 vss 60f
 

@@ -17,8 +17,8 @@ XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 L=1.5 W=80 ad=23.2 as=23.2 pd=160
 XM9 outn vcn foldn vss sky130_fd_pr__nfet_01v8 L=1.5 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ gm/gds 170 for 70 dB, folding pole near 300 MHz
 
 * Sink the folded current
-XM10 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ 135 uA, 7 x the bias diode, long for low gds
-XM11 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ 135 uA, 7 x the bias diode, long for low gds
+XM10 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ 135 uA, 7.3 x the bias diode, long for low gds
+XM11 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ 135 uA, 7.3 x the bias diode, long for low gds
 XM12 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ CMFB half of the sink, matches XM10
 XM13 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ CMFB half of the sink, matches XM11
 
