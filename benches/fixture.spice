@@ -36,17 +36,26 @@ rrange range_s range 1k
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-* next stage: sampling switches on ph2e and 0.5 pF per side
-xnextinvn ph2eb ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnextinvp ph2eb ph2e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnextpn vresp ph2e nextp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnextpp vresp ph2eb nextp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnextnn vresn ph2e nextn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnextnp vresn ph2eb nextn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnextcp nextp 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xnextcn nextn 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+* next stage: bottom-plate sampling on ph2e, 0.5 pF per side
+* The plate switch opens on the fall of ph2e and fixes the sample, so the later opening of the
+* input switch and any move of the residue amplifier after it do not reach the stored charge.
+xnextd1n ph2ed ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnextd1p ph2ed ph2e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnextd2n ph2el ph2ed 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnextd2p ph2el ph2ed vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextd3n ph2elb ph2el 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnextd3p ph2elb ph2el vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextpn vresp ph2el nextp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextpp vresp ph2elb nextp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnextnn vresn ph2el nextn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextnp vresn ph2elb nextn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnextcp nextp plate_p sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xnextcn nextn plate_n sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
+xnextsp plate_p ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextsn plate_n ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_resp vresp 0 50f
 cw_resn vresn 0 50f
+cw_ph2e ph2e 0 30f
 
 * encoder by cosimulation, registering on the rise of CLK
 vreset reset_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})

@@ -1,4 +1,5 @@
 * Flash threshold bench
+* Written by scripts/flash_bench.py; edit that script, not this deck.
 
 .include ../spice/flash.spice
 
@@ -1317,14 +1318,13 @@ if td > tdmax
 end
 let ph2dns = 1e9 * (tph2d - tstb)
 if failures > 0
-  echo "measurements failed: $&failures"
-  let err1max = 999
-  let err2max = 999
+  echo "Error: $&failures measurements of the flash bench found nothing"
+else
+  echo "error_1vpp_mv = $&err1max"
+  echo "error_2vpp_mv = $&err2max"
+  echo "decision_max_ns = $&tdmax"
+  echo "ph2d_rise_ns = $&ph2dns"
 end
-echo "error_1vpp_mv = $&err1max"
-echo "error_2vpp_mv = $&err2max"
-echo "decision_max_ns = $&tdmax"
-echo "ph2d_rise_ns = $&ph2dns"
 .endc
 
 .end

@@ -12,3 +12,6 @@ cw_t3 t3 0 15f
 cw_t4 t4 0 15f
 cw_t5 t5 0 15f
 cw_t6 t6 0 15f
+
+* start the common-mode loop near its settled level to shorten warm-up
+.ic v(xmdac.xota.cmfb)=0.76

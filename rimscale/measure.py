@@ -142,7 +142,7 @@ def conversions(table, vdd, skip=0, code_delay=3e-9):
         code_bits = bits(time, [table["code2"], table["code1"], table["code0"]], read_time, half)
         code = int(4 * code_bits[0][0] + 2 * code_bits[1][0] + code_bits[2][0])
         flag = int(at(time, table["flag"], read_time)[0] > half)
-        residue = float(at(time, table["nextp"] - table["nextn"], end_time + 0.5e-9)[0])
+        residue = float(at(time, table["heldp"] - table["heldn"], end_time + 0.5e-9)[0])
         found.append(Conversion(sample_time, vin, range_used, int(sum(bit[0] for bit in therm)), code, flag, residue, end_time))
     if not found:
         raise MeasureError("the record holds no whole conversion")

@@ -11,7 +11,7 @@ from .ramp import COLUMNS
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/rimscale.spice", "spice/mdac.spice", "spice/flash.spice"]
 STAGE = ["xdut vdd 0 vinp vinn vrefp vrefn vcm ibias trim2 trim1 trim0 range clk vresp vresn",
-         "+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale"]
+         "+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale", ".ic v(xdut.xmdac.xota.cmfb)=0.76"]
 THRESHOLDS = {0: (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125),
               1: (-0.625, -0.375, -0.125, 0.125, 0.375, 0.625)}
 DECISION_DELAY = 2.0e-9
@@ -119,11 +119,11 @@ def run(folder, name, header_text, netlist, stimulus, count, code, vdd, flash=Tr
         lines += [f'.include "{ROOT / "spice/mdac.spice"}"', (ROOT / "benches/mdac_stage.spice").read_text()]
     lines += [trim_parameters(code), *stimulus, f".tran 0.2n {stop * 1e9:.1f}n", ".control",
               f"save v(vinp_s) v(vinn_s) v({sampling}) v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)"
-              " v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn) i(vsupply)",
+              " v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn) v(plate_p) v(plate_n) i(vsupply)",
               "run", "set wr_singlescale", "set wr_vecnames",
-              "let vinp = v(vinp_s)", "let vinn = v(vinn_s)", f"let ph1e = v({sampling})",
+              "let vinp = v(vinp_s)", "let vinn = v(vinn_s)", f"let ph1e = v({sampling})", "let heldp = v(nextp) - v(plate_p)", "let heldn = v(nextn) - v(plate_n)",
               f"wrdata {name}.txt vinp vinn ph1e v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)"
-              " v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn)",
+              " v(code2) v(code1) v(code0) v(flag) heldp heldn",
               f"meas tran supply_current avg i(vsupply) from={sample_time(2) * 1e9:.1f}n to={sample_time(count - 1) * 1e9:.1f}n",
               ".endc", ".end"]
     deck = folder / f"{name}.sp"

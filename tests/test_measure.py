@@ -50,8 +50,8 @@ def record(vins, ranges, residue_error=None, flags=None, codes=None):
         table["flag"][later] = VDD * flag
         residue = measure.GAIN[used] * vins[number] - (code - 3) * measure.VREF + residue_error[number]
         held = (time > sample + 20e-9) & (time < sample + PERIOD + 20e-9)
-        table["nextp"][held] = 0.9 + residue / 2
-        table["nextn"][held] = 0.9 - residue / 2
+        table["heldp"][held] = 0.9 + residue / 2
+        table["heldn"][held] = 0.9 - residue / 2
     return table
 
 
@@ -133,7 +133,7 @@ def test_residue_sign_is_kept():
     print("a residue with swapped sign")
     vins = ramp_values(6, 0.5)
     table = record(vins, [0] * 6)
-    table["nextp"], table["nextn"] = table["nextn"].copy(), table["nextp"].copy()
+    table["heldp"], table["heldn"] = table["heldn"].copy(), table["heldp"].copy()
     records = measure.conversions(table, VDD)
     nonzero = [record for record in records if abs(record.ideal_residue) > 0.1]
     assert nonzero and all(record.error == pytest.approx(-2 * record.ideal_residue, abs=1e-4) for record in nonzero)
