@@ -4,7 +4,7 @@ CONFIG := signoff/rimscale.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test ramp signoff clean
+.PHONY: all cosim test ramp signoff clean review-switches review-alternating review-guardband review-flash
 
 all: cosim
 
@@ -19,9 +19,28 @@ build/cosim/encoder.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
 test:
 	$(PYTHON) -m pytest -v tests
 
-# the stage converting a ramp in both ranges
+# the stage converting a ramp in both ranges, with a plot of code and residue
 ramp: cosim
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
+	$(PYTHON) scripts/plot_ramp.py build/signoff/rimscale.sim.ramp/spec/ramp/$(CORNER)/ramp.txt doc/ramp_$(CORNER).png \
+	    --title "rimscale ramp, $(CORNER), schematic"
+
+# flash bench deck from its generator
+benches/flash.sp: scripts/flash_bench.py
+	$(PYTHON) scripts/flash_bench.py $@
+
+# review runs, printed and recorded in doc/design_review.rst
+review-switches: cosim
+	signoff sim $(CONFIG) switches --corner ss_cold,tt,ff_hot
+
+review-alternating: cosim
+	signoff sim $(CONFIG) alternating --corner ss_cold
+
+review-guardband: cosim
+	signoff sim $(CONFIG) guardband --corner tt
+
+review-flash: cosim
+	signoff sim $(CONFIG) flash --corner ss_cold
 
 # whole sign-off
 signoff: cosim

@@ -14,3 +14,87 @@ that band on a clock rise, the encoder saw two rising edges (0 to X, X to 1), so
 advanced twice. The bridge now uses one threshold at half the supply, and the bench pulses the reset
 low after time zero so that the asynchronous reset is seen as an edge.
 
+Apparent residue gain error of 2.2 percent
+------------------------------------------
+
+The first trim runs at tt reported about 10 mV of residue error at the largest residues in both ranges,
+proportional to the residue. The OTA output itself was within 1 mV of its ideal value at the end of ph2.
+The error came from the bench's next stage, which sampled on the top plate of its capacitor: the charge
+of its input switches, released when PH2E fell, differed between the two sides because they sat at
+different residue voltages, and the DAC switches opened 0.25 ns later while the slower half of the
+transmission gate was still on. The next stage now samples on its bottom plate. A plate switch on PH2E
+fixes the stored charge, and its input switches open one gate later.
+
+Latch reset kick on floating generator plates
+---------------------------------------------
+
+With the first clock generator the strobe fell when ph1 began, after ph2d had released the generator top
+plates, so the charge that the latch reset couples into its inputs stayed on the plates into the next
+comparison. The strobe is now an AND-OR-invert gate that falls once PH2E has fallen, and ph2d falls after
+it, so the generator reset absorbs the kick. The DAC switches, which follow the latch outputs, stay
+closed until the next stage has sampled.
+
+Slow phase 1 under the flash load
+---------------------------------
+
+The flash adds about 1.1 pF to ph1b. With the first drivers ph1 fell 0.84 ns after ph1e at tt and ph2
+rose 1.46 ns after the sampling instant, which took 0.7 ns from the settling window. The ph1b and ph1
+drivers were widened to 24 and 16 um of nfet, and the first stages of the ph1 delay were made faster, so
+ph1 now falls 0.48 ns after ph1e and ph2 rises at 0.98 ns (tt, with the estimated loads).
+
+Simulation time of the whole stage
+----------------------------------
+
+A 2 us ramp of the whole stage (about 750 transistors) took more than 17 minutes of CPU at tt, because
+ngspice cuts trtol to 1 once XSPICE devices are present, and every time point costs about 50 ms with
+the kit's BSIM4 models. The default trtol of 7 is restored in the simulator start-up
+(``set xtrtol=7``), which cut the time by 40%. The ramp was shortened to 25 conversions that still show
+every code in both ranges and all four range changes, and the trim and sfdr benches run the MDAC with its
+latch decisions from the bench, since they measure the residue, which the flash does not touch.
+
+Bootstrap turn-on stress
+------------------------
+
+At turn-on the bottom plate of the boost capacitor dipped to -0.5 V, because it floats while it feeds the
+gate, and put 2.4 V across two devices. An NMOS from the input to the bottom plate, gated by the phase,
+holds it. Too wide, it lifted the top plate before the gate followed and put 2.3 V gate to source on the
+charging device, so it was narrowed to 2 um and the charging device widened to clamp the top plate. The
+gate-discharge cascode saw 2.1 to 2.2 V drain to source at turn-off, which a PMOS that holds its source
+at VDD in the on phase removed. With the real clock edges the cascode still reached 1.98 V at ss and the
+charging device 1.97 V at ff, so the cascode became an lvt device and the charging device was widened
+again, to 16 um. The worst peak is now 1.95 V at ff (schematic, clock generator edges).
+
+Latch hysteresis in a standalone deck
+-------------------------------------
+
+A standalone latch deck showed about 9 mV of hysteresis. It came from the simulator settings (the
+default trapezoidal method with a 0.2 ns maximum step), not from the circuit, and disappeared with a
+tighter reltol, the gear method or trtol of 1. The flash bench runs with reltol 1e-3 and a 5 ns maximum
+step, where the offsets of a matched latch come out at 0.02 mV.
+
+Latch offset
+------------
+
+The first latch (input pair 6 um by 0.35 um) had an offset sigma of 6.3 mV. Widening the pair to 8 um by
+0.5 um and lengthening the cross-coupled nfets brought it to 4.7 mV over 16 seeds, and the decision at
+ss, -40 C, 1.7 V with 1 mV at the input went from 0.99 to 1.11 ns.
+
+OTA bandwidth and gain, first cut
+---------------------------------
+
+The first OTA crossed over at 28 MHz (tau 5.7 ns), because the lvt input pair at 0.35 um by 60 um ran at
+a gm/Id of about 10. The pair was widened to 260 um at 0.6 um and given more current. Its DC gain was then
+49 dB, because the PMOS sources sat at the edge of saturation and the pair's output conductance was high.
+A lower cascode bias, 0.6 um input devices, 1.5 um NMOS cascodes and sinks and a lower folding node gave
+70.5 dB at tt.
+
+Operating point of the OTA in the ac deck
+-----------------------------------------
+
+Copying the common-mode control voltage from the transient into the held operating point left the
+output common mode 18 mV off, and 370 mV off after an unsettled transient, because the output moves by
+volts for each millivolt at that node. The ac method runs ten cycles, holds the nodes through inductors
+and refines the held values with a bounded secant. A start with zero inductor current (uic) stopped
+with 'timestep too small', so each inductor has a series resistor that is switched from 1 Tohm to
+1 mohm after the transient.
+

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They
+worked concrete cases through it by hand and reported only faults that they could show. The plan was
+then fixed, and every fix below is in the first cut of the circuits. A second reading of the plan gave
+four more cases (S1 to S4). Each row names the run that covers it and what that run shows today. Every
+figure is from the schematic, with estimated wire loads, unless the row says otherwise.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 30 25 25
+
+   * - Finding
+     - Severity
+     - Failing case and fix
+     - Test or run
+     - What it shows today
+   * - DR1 trim drift
+     - blocking
+     - The lowest code that meets 4 mV at 27 C, 1.8 V misses it at 85 C, because one code step moves gm
+       by 6 to 12% and the temperature range costs about 15%. The trim search at 27 C, 1.8 V now
+       aims at 4 mV less a guard band that covers the drift to 1.7 to 1.9 V and -40 to 85 C.
+     - residue rows at -40, 27 and 85 C on every corner (trim bench); ``make review-guardband``
+     - GUARDBAND_TODAY
+   * - DR2 generator gain
+     - serious
+     - A 625 mV threshold is above Vref, so the input share must fall. Generators of 16 units take the
+       input on 16 units (gain 1) in the 1 Vpp range and on 12 (gain 0.75) in the 2 Vpp range, with
+       references on 2, 6, 10 and 3, 9, 15 units.
+     - flash bench prints each generator's gain beside each threshold error; mismatch rows over 10 seeds
+     - FLASH_TODAY
+   * - DR3 mid-rail switches
+     - serious
+     - At ss, -40 C, 1.7 V a switch near VCM has almost no overdrive. The OTA input pair is PMOS lvt
+       with the summing nodes near 0.5 V, and the DAC switches are lvt (PMOS at VREFP, NMOS at VREFN,
+       a CMOS pair at VCM).
+     - ``make review-switches`` (bench switches at ss_cold, tt, ff_hot)
+     - At ss_cold: sampling path 24.5 to 27.5 ohm, summing-node reset 91 ohm, DAC 159 (VREFP),
+       129 (VREFN) and 156 ohm (VCM), all within 50 and 200 ohm. At tt the DAC switches are 141, 112 and
+       41 ohm, at ff_hot 134, 104 and 28 ohm.
+   * - DR4 decision timing
+     - serious
+     - The DAC applied the previous code when ph2 rose before the latches decided. The latch outputs are
+       both low in reset, a capacitor's DAC switch closes only when both of its latches have decided,
+       and the generators take their references on ph2d, after the latest decision.
+     - ``make review-alternating`` (+0.85 V and -0.74 V alternating at ss_cold); flash bench at ss_cold
+       prints decision time and ph2d
+     - ALTERNATING_TODAY
+   * - DR5 range change
+     - serious
+     - RANGE reached three blocks at different moments. It is registered into range_q on the rise of
+       ph2, and the encoder reports with each code the range that the conversion used.
+     - ramp bench: RANGE toggles inside ph1 and inside ph2 in both directions
+     - RAMP_TODAY
+   * - DR6 switch in series
+     - serious
+     - Capacitors that shared a booster left an unbootstrapped switch in series with each plate. Each
+       capacitor and side now has its own bootstrapped switch, and one booster drives the two switches
+       of one side and one group.
+     - ``make review-switches`` sweeps the sampling path from 0.4 to 1.4 V; sfdr at every corner
+     - The sampling path varies by 3.0 ohm at ss_cold and 3.3 ohm at ff_hot over 0.4 to 1.4 V
+       (limit 10 ohm). SFDR_TODAY
+   * - DR7 ac operating point
+     - serious
+     - In .op the switched-capacitor nodes float, so the output common mode ran to a rail. The ac deck
+       runs a clocked transient first and holds those nodes at their settled voltages for .op and .ac.
+     - ac bench prints both output common modes
+     - AC_TODAY
+   * - DR8 SFDR untrimmed
+     - serious
+     - A part trimmed to a low code has a larger gain-like residue error than at the mid code. The sfdr
+       bench runs the same trim search and converts at the chosen code.
+     - sfdr bench prints the code that it used
+     - SFDR_CODE_TODAY
+   * - DR9 model gaps
+     - serious
+     - The model lacked charge injection, switch and reference terms. It will take a static offset and
+       gain error from a long-ph2 MDAC run and tau and slew from a closed-loop step.
+     - model_agreement at every corner
+     - Not built yet: the model is listed in signoff/pending.
+   * - DR10 CI time
+     - serious
+     - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
+       at short benches, and transients start from an initial condition on the common-mode loop.
+     - CPU time of each run, read from its log
+     - CPU_TODAY
+   * - DR11 bubble rule
+     - minor
+     - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones.
+     - logic bench over all 64 words in both ranges
+     - The encoder counts ones (rtl/encoder.sv), and the ramp checks every code against the ones count of
+       T. The logic bench is not built yet and is listed in signoff/pending.
+   * - DR12 noise margin
+     - minor
+     - The estimate came close to the limit at ff_hot, and the contributors and band were not fixed. The
+       figure holds sampled kT/C and the amplify-phase noise from .noise over 1 kHz to 10 GHz, and the
+       next stage's own kT/C is printed beside it.
+     - noise_2vpp at 85 C on every corner
+     - NOISE_TODAY
+   * - DR13 sub-unit size
+     - minor
+     - A 250 fF sub-unit is about 11 um square. The array uses 11.03 um squares.
+     - mdac_caps ratio row once drawn
+     - The layout is not drawn yet.
+   * - S1 trim on a held input
+     - serious
+     - A repeated DC residue hides most of the settling error, because the next stage's capacitor starts
+       ph2 near the same value. The trim search, the guard-band run and the residue rows measure the
+       largest residue of each sign directly after one of the other sign, in both ranges, and report the
+       worst.
+     - trim and guardband benches
+     - The sequence alternates between +0.97 and -0.97 of full scale in each range.
+   * - S2 range flag at a range change
+     - serious
+     - An encoder that registers T and RANGE together flags the conversion at a range change with the
+       next range. rimscale exports RANGE_Q, the encoder registers on the rise of CLK and delays RANGE_Q
+       by one conversion, and the ramp counts wrong flags.
+     - ramp bench (failures_flag_1vpp, failures_flag_2vpp); logic bench once built
+     - FLAG_TODAY
+   * - S3 next-stage sampling phase
+     - serious
+     - The bench's next stage sampled on the internal ph2, which the real stage two does not get. rimscale
+       exports PH2E, which falls before ph2, and the benches drive the next stage only from it, with its
+       wire load. The next stage samples on its bottom plate, so the stored residue is fixed at the fall
+       of PH2E.
+     - every stage bench
+     - The strobe, and with it the DAC switches, stays on until 0.2 to 0.3 ns after PH2E falls.
+   * - S4 ac operating point through 1 Tohm
+     - serious
+     - GMIN and switch leakage across a 1 Tohm holding resistor leave the common-mode control node where
+       leakage takes it. The ac deck holds the nodes through large inductors, which have no DC drop, and
+       fails if the two output common modes differ by more than 20 mV.
+     - ac bench
+     - AC_HOLD_TODAY
