@@ -85,23 +85,26 @@ cw_resp vresp 0 50f
 cw_resn vresn 0 50f
 cw_ph2e ph2e 0 30f
 
-* hold the floating nodes of the amplify phase for .op and .ac
-* The summing nodes and the CMFB node reach their bias only through open switches. Each is tied
-* to a hold source through 1e6 H, which is open at every analysed frequency, and a series
-* resistor of 1e12 ohm in the transient and 1 mohm afterwards.
-* With hold_*_gain at 1 the sources follow the outputs, so a single .op solves for the held
-* values: the CMFB node to an output common mode of hold_cm_ref, or to the steady state of the
-* switched capacitors (hold_cm_sc at 1), and the summing nodes to an output difference of
-* hold_dm_ref. With the gains at 0 they are constant sources for .op and .ac.
+* hold the floating nodes of the amplify phase
+* The summing nodes and the CMFB node see only open switches in .op. Each is tied to its hold
+* source through 1e6 H, open at every analysed frequency, and a resistor that alter switches
+* from 1e12 ohm in the transient to 1 mohm afterwards.
+* With the hold gains at 1 the sources follow the outputs, so one .op finds the held values:
+* the CMFB node for an output common mode of hold_cm_ref, or for the switched-capacitor steady
+* state with hold_cm_sc at 1, and the summing nodes for an output difference of hold_dm_ref
+* about vcmi (hold_x_follow at 1). With the gains at 0 they are constant sources.
 bhold_cm hold_cm 0 v = v(hold_cm_set) + v(hold_cm_gain) * ((v(vresp) + v(vresn)) / 2 - v(hold_cm_ref)
 + - v(hold_cm_sc) * (v(vcm) - v(vbn)))
-bhold_xp hold_xp 0 v = v(hold_x_cm) + v(hold_x_dm) / 2 + v(hold_x_gain) * (v(vresp) - v(vresn) - v(hold_dm_ref)) / 2
-bhold_xn hold_xn 0 v = v(hold_x_cm) - v(hold_x_dm) / 2 - v(hold_x_gain) * (v(vresp) - v(vresn) - v(hold_dm_ref)) / 2
+bhold_xp hold_xp 0 v = v(hold_x_cm) + v(hold_x_follow) * v(vcmi) + v(hold_x_dm) / 2
++ + v(hold_x_gain) * (v(vresp) - v(vresn) - v(hold_dm_ref)) / 2
+bhold_xn hold_xn 0 v = v(hold_x_cm) + v(hold_x_follow) * v(vcmi) - v(hold_x_dm) / 2
++ - v(hold_x_gain) * (v(vresp) - v(vresn) - v(hold_dm_ref)) / 2
 vhold_cm_set hold_cm_set 0 0.7
 vhold_cm_gain hold_cm_gain 0 0
 vhold_cm_ref hold_cm_ref 0 0
 vhold_cm_sc hold_cm_sc 0 0
 vhold_x_cm hold_x_cm 0 0.5
+vhold_x_follow hold_x_follow 0 0
 vhold_x_dm hold_x_dm 0 0
 vhold_x_gain hold_x_gain 0 0
 vhold_dm_ref hold_dm_ref 0 0
@@ -160,7 +163,8 @@ foreach r 1 2
     alter vhold_cm_gain dc = 1
     alter vhold_cm_ref dc = 0
     alter vhold_cm_sc dc = 1
-    alter vhold_x_cm dc = 0.5
+    alter vhold_x_cm dc = 0
+    alter vhold_x_follow dc = 1
     alter vhold_x_dm dc = 0
     alter vhold_x_gain dc = 1
     alter vhold_dm_ref dc = 0
@@ -170,6 +174,7 @@ foreach r 1 2
     op
     alter vhold_cm_set dc = v(xota.cmfb)
     alter vhold_x_cm dc = v(vcmi)
+    alter vhold_x_follow dc = 0
     alter vhold_x_dm dc = v(xp) - v(xn)
     alter vhold_cm_gain dc = 0
     alter vhold_x_gain dc = 0
@@ -178,8 +183,12 @@ foreach r 1 2
     alter rhold_cm resistance = 1e12
     alter rhold_xp resistance = 1e12
     alter rhold_xn resistance = 1e12
-    tran 0.5n 105.3n
+    tran 1n 105.3n
     set tranplot = $curplot
+
+    * measure the end of each ph2
+    * meas prints under its own name, so its output is discarded. A failed meas leaves the
+    * sentinel set here, which the check below reports.
     let ocm = (v(vresp) + v(vresn)) / 2
     let tran_cm1 = -1
     let tran_cm = -1
@@ -188,13 +197,13 @@ foreach r 1 2
     let tran_cmfb = -1
     let tran_xp = -1
     let tran_xn = -1
-    meas tran tran_cm1 find ocm at=55.2n
-    meas tran tran_cm find ocm at=105.2n
-    meas tran tran_outp find v(vresp) at=105.2n
-    meas tran tran_outn find v(vresn) at=105.2n
-    meas tran tran_cmfb find v(xota.cmfb) at=105.2n
-    meas tran tran_xp find v(xp) at=105.2n
-    meas tran tran_xn find v(xn) at=105.2n
+    meas tran tran_cm1 find ocm at=55.2n > /dev/null
+    meas tran tran_cm find ocm at=105.2n > /dev/null
+    meas tran tran_outp find v(vresp) at=105.2n > /dev/null
+    meas tran tran_outn find v(vresn) at=105.2n > /dev/null
+    meas tran tran_cmfb find v(xota.cmfb) at=105.2n > /dev/null
+    meas tran tran_xp find v(xp) at=105.2n > /dev/null
+    meas tran tran_xn find v(xn) at=105.2n > /dev/null
     if tran_cm1 < 0 | tran_cm < 0 | tran_outp < 0 | tran_outn < 0 | tran_cmfb < 0 | tran_xp < 0 | tran_xn < 0
       echo "Error: transient measure failed, range $r code $code"
       set failed = 1
@@ -219,7 +228,7 @@ foreach r 1 2
     alter vhold_cm_gain dc = 0
     alter vhold_x_gain dc = 0
 
-    * hold them fixed for .op and .ac
+    * hold them fixed for .op and .ac and compare the output common mode
     op
     let cm_op = (v(vresp) + v(vresn)) / 2
     let cm_tran = {$tranplot}.tran_cm
@@ -239,31 +248,32 @@ foreach r 1 2
       set failed = 1
     end
 
-    * differential loop, voltage injection
+    * inject voltage into the differential loop and current into the closed CM loop
+    * The stage is symmetric, so the two responses do not mix.
     alter vinjp acmag = 0.5
     alter vinjn acmag = 0.5
     alter vinjn acphase = 180
-    ac dec 20 100k 10g
+    alter iinjc acmag = 1
+    ac dec 20 1meg 10g
     set voltageplot = $curplot
 
-    * differential loop, current injection
+    * inject current into the differential loop
     alter vinjp acmag = 0
     alter vinjn acmag = 0
+    alter iinjc acmag = 0
     alter iinjp acmag = 0.5
     alter iinjn acmag = 0.5
     alter iinjn acphase = 180
-    ac dec 20 100k 10g
+    ac dec 20 1meg 10g
     set currentplot = $curplot
 
-    * CM loop, closed and opened at the folding nodes
+    * open the CM loop at the folding nodes
     alter iinjp acmag = 0
     alter iinjn acmag = 0
     alter iinjc acmag = 1
-    ac dec 20 100k 10g
-    set closedplot = $curplot
     alter cdeadp capacitance = 1
     alter cdeadn capacitance = 1
-    ac dec 20 100k 10g
+    ac dec 20 1meg 10g
     alter cdeadp capacitance = 1e-18
     alter cdeadn capacitance = 1e-18
     alter iinjc acmag = 0
@@ -276,29 +286,26 @@ foreach r 1 2
     let tdm_db = db(tdm)
     let tdm_deg = 180 / pi * cph(tdm)
 
-    * CM return ratio from the CMFB node impedance, dead loop over closed loop
-    let tcm = v(xota.cmfb) / {$closedplot}.v(xota.cmfb) - 1
+    * take the CM return ratio from the CMFB node impedance, dead loop over closed loop
+    let tcm = v(xota.cmfb) / {$voltageplot}.v(xota.cmfb) - 1
     let tcm_db = db(tcm)
     let tcm_deg = 180 / pi * cph(tcm)
 
+    * find the crossovers
     let dm_fc = -1
     let dm_ph = -999
-    let dm_t0 = -999
     let cm_fc = -1
     let cm_ph = -999
-    meas ac dm_fc when tdm_db=0 fall=1
-    meas ac dm_ph find tdm_deg at=dm_fc
-    meas ac dm_t0 find tdm_db at=100k
-    meas ac cm_fc when tcm_db=0 fall=1
-    meas ac cm_ph find tcm_deg at=cm_fc
+    meas ac dm_fc when tdm_db=0 fall=1 > /dev/null
+    meas ac dm_ph find tdm_deg at=dm_fc > /dev/null
+    meas ac cm_fc when tcm_db=0 fall=1 > /dev/null
+    meas ac cm_ph find tcm_deg at=cm_fc > /dev/null
     let dm_pm = 180 + dm_ph
     let cm_pm = 180 + cm_ph
-    if dm_fc < 0 | cm_fc < 0 | dm_ph < -900 | cm_ph < -900 | dm_t0 < -900
+    if dm_fc < 0 | cm_fc < 0 | dm_ph < -900 | cm_ph < -900
       echo "Error: loop gain measure failed, range $r code $code"
       set failed = 1
     else
-      echo -n t0_$r
-      echo "vpp_code{$code}_db = $&dm_t0"
       echo -n fc_$r
       echo "vpp_code{$code}_hz = $&dm_fc"
       echo -n pm_$r
@@ -331,6 +338,5 @@ else
   echo "pm_2vpp_deg = $worst2"
   echo "cm_pm_deg = $worstcm"
 end
-rusage time
 .endc
 .end

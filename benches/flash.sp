@@ -23,7 +23,7 @@ rclock clk_s clk 50
 vrange range_s 0 pwl(0 0 320.3n 0 320.4n {vdd})
 rrange range_s range 1k
 xclk clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
-+ ph1r1 ph1r1b ph1r2 ph1r2b ph1er1 ph1er1b ph1er2 ph1er2b vdd 0 clockgen
++ ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen
 
 * input at each nominal threshold in turn, changed in the middle of ph2
 vinp_source vinp_s 0 pwl(0 0.9 50.3n 0.90000 50.4n 0.74375 100.3n 0.74375 100.4n 0.80625 150.3n 0.80625 150.4n 0.86875 200.3n 0.86875 200.4n 0.93125 250.3n 0.93125 250.4n 0.99375 300.3n 0.99375 300.4n 1.05625 350.3n 1.05625 350.4n 0.58750 400.3n 0.58750 400.4n 0.71250 450.3n 0.71250 450.4n 0.83750 500.3n 0.83750 500.4n 0.96250 550.3n 0.96250 550.4n 1.08750 600.3n 1.08750 600.4n 1.21250 650.3n 1.21250 650.4n 0.90000)
@@ -32,7 +32,7 @@ rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
 * flash under test
-xf vinp vinn vrefp vrefn vcm ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2db strobe range_q range_qb
+xf vinp vinn vrefp vrefn vcm ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2db strobe range_q range_qb
 + q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 vdd 0 flash
 
 * decode and bridge load

@@ -9,7 +9,7 @@ from .measure import RANGE_NAME, MeasureError, conversions, ramp_failures, read_
 
 COLUMNS = ["time", "vinp", "vinn", "ph1e", "ph2e", "range_q", "t1", "t2", "t3", "t4", "t5", "t6",
            "code2", "code1", "code0", "flag", "heldp", "heldn"]
-WARM_UP = 1
+WARM_UP = 2
 
 
 def main(argv=None):

@@ -1,24 +1,24 @@
 * Clock generator
 .subckt clockgen clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
-+ ph1r1 ph1r1b ph1r2 ph1r2b ph1er1 ph1er1b ph1er2 ph1er2b vdd vss
++ ph1r1 ph1r1b ph1r2 ph1r2b vdd vss
 
 * input buffer
-xclkn1 ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the 50 ohm clock line
-xclkp1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges with the nfet
-xclkn2 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a NOR and the strobe gate
-xclkp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
+xclkn1 ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the 50 ohm clock line
+xclkp1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges with the nfet
+xclkn2 ck ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one NOR input
+xclkp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 
 * phase 1 NOR: high while clk is high and ph2 has ended
-xnor1n1 n1 ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall sets the sampling instant
-xnor1n2 n1 p2later vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as its pair
-xnor1p1 n1s ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ series stack, twice the single pfet
-xnor1p2 n1 p2later n1s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ series stack
+xnor1n1 n1 ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall sets the sampling instant
+xnor1n2 n1 p2late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
+xnor1p1 n1s ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the single pfet
+xnor1p2 n1 p2late n1s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack
 
 * early phase 1 and strobe
-xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 1 pF of flash input pfet gates
-xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ balanced edges
-xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ reset gates, flash input nfets and two gates, about 0.4 pF
-xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ balanced edges
+xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ph1e output stage
+xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
+xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 ps fall into two reset gates and the wire
+xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balanced edges
 
 * strobe: rises as ph1e falls, falls once ph2e has fallen, so the DAC holds while the next stage samples
 xstrn1 strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall at the start of ph1
@@ -29,8 +29,14 @@ xstrp2 strobe ck strp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd
 xstrp3 strobe ph2b strp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ parallel pair under xstrp1
 
 * phase 1, delayed from ph1e
-xd1n1 d1a ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first of four stages that set the 0.4 ns lag of ph1
-xd1p1 d1a ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+* The bootstraps open on the fall of ph1 and kick the input, while the generators still track it,
+* so ph1 falls only after the latches have decided (1.05 ns after the strobe at ss with 1 mV).
+xd0n1 d0a ph1e vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, ph1 waits for the latest latch decision
+xd0p1 d0a ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+xd0n2 d0b d0a vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
+xd0p2 d0b d0a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
+xd1n1 d1a d0b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the d1b stage
+xd1p1 d1a d0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 xd1n2 d1b d1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ph1b stage, fanout of six
 xd1p2 d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
 xph1bn ph1b d1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 1.1 pF of generator and switch pfet gates
@@ -65,12 +71,6 @@ xl2n1 l2a ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 ad=0.1218 as=0.1218 
 xl2p1 l2a ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
 xl2n2 p2late l2a vss vss sky130_fd_pr__nfet_01v8 L=0.45 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel
 xl2p2 p2late l2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel
-
-* later copy of the ph2 lag: ph1e, and with it the flash input switches, waits for the generator level switches to open
-xl3n1 l3a p2late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two stages after ph2d falls
-xl3p1 l3a p2late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
-xl3n2 p2later l3a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one NOR input
-xl3p2 p2later l3a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
 * delayed phase 2: rises about 1.7 ns after ph2, falls after the strobe so the generator reset takes the latch kick
 xdd1n dda ph2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved stage sets the decision window
@@ -124,20 +124,6 @@ xr2bp ph1r2b range_q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 
 xr2n ph1r2 ph1r2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MDAC vcm switches and 24 generator groups
 xr2p ph1r2 ph1r2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
 
-* early ph1 split by range, for the flash inputs, which must stop tracking at the sampling instant
-xe1an ph1er1b ph1e e1s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, ph1er1b drives switch pfets
-xe1bn e1s range_qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
-xe1ap ph1er1b ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
-xe1bp ph1er1b range_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
-xe1n ph1er1 ph1er1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 generator groups, about 70 fF
-xe1p ph1er1 ph1er1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
-xe2an ph1er2b ph1e e2s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
-xe2bn e2s range_q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
-xe2ap ph1er2b ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
-xe2bp ph1er2b range_q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
-xe2n ph1er2 ph1er2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 generator groups, about 70 fF
-xe2p ph1er2 ph1er2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
-
 * clock line wiring
 cw_ph1 ph1 vss 80f
 cw_ph1b ph1b vss 40f
@@ -150,7 +136,5 @@ cw_strobe strobe vss 40f
 cw_ph1eb ph1eb vss 10f
 cw_ph1r1 ph1r1 vss 60f
 cw_ph1r2 ph1r2 vss 60f
-cw_ph1er1 ph1er1 vss 40f
-cw_ph1er2 ph1er2 vss 40f
 
 .ends clockgen

@@ -1,6 +1,6 @@
 * Flash comparators
 
-.subckt flash vinp vinn vrefp vrefn vcm ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2db strobe range_q range_qb
+.subckt flash vinp vinn vrefp vrefn vcm ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2db strobe range_q range_qb
 + q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 vdd vss
 
 * delay ph2d for the level switches
@@ -25,18 +25,18 @@ XMNCP rn2 range_q vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 ad=1.16 as=1.16
 * Groups hold 1, 2, 3, 5 and 5 units. Reference groups: thresholds 3 and 4 use group 2, and group 1 in the 2 Vpp
 * range; thresholds 2 and 5 use groups 1 and 4, and group 3 in the 2 Vpp range; thresholds 1 and 6 use groups 4
 * and 5, and groups 2 and 3 in the 2 Vpp range. Negative thresholds take vrefn on the P side.
-xg1p vinp vcm vcm rn2 rn2 vrefn vrefn vrefn gp1 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg1n vinn vcm vcm rp2 rp2 vrefp vrefp vrefn gn1 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg2p vinp vcm vrefn vcm rn2 vrefn vcm vrefn gp2 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg2n vinn vcm vrefp vcm rp2 vrefp vcm vrefn gn2 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg3p vinp vcm rn2 vrefn vcm vcm vcm vrefn gp3 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg3n vinn vcm rp2 vrefp vcm vcm vcm vrefn gn3 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg4p vinp vcm rp2 vrefp vcm vcm vcm vrefn gp4 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg4n vinn vcm rn2 vrefn vcm vcm vcm vrefn gn4 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg5p vinp vcm vrefp vcm rp2 vrefp vcm vrefn gp5 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg5n vinn vcm vrefn vcm rn2 vrefn vcm vrefn gn5 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg6p vinp vcm vcm rp2 rp2 vrefp vrefp vrefn gp6 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
-xg6n vinn vcm vcm rn2 rn2 vrefn vrefn vrefn gn6 ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2dl ph2dlb vdd vss refgen
+xg1p vinp vcm vcm rn2 rn2 vrefn vrefn vrefn gp1 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg1n vinn vcm vcm rp2 rp2 vrefp vrefp vrefn gn1 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg2p vinp vcm vrefn vcm rn2 vrefn vcm vrefn gp2 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg2n vinn vcm vrefp vcm rp2 vrefp vcm vrefn gn2 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg3p vinp vcm rn2 vrefn vcm vcm vcm vrefn gp3 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg3n vinn vcm rp2 vrefp vcm vcm vcm vrefn gn3 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg4p vinp vcm rp2 vrefp vcm vcm vcm vrefn gp4 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg4n vinn vcm rn2 vrefn vcm vcm vcm vrefn gn4 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg5p vinp vcm vrefp vcm rp2 vrefp vcm vrefn gp5 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg5n vinn vcm vrefn vcm rn2 vrefn vcm vrefn gn5 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg6p vinp vcm vcm rp2 rp2 vrefp vrefp vrefn gp6 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
+xg6n vinn vcm vcm rn2 rn2 vrefn vrefn vrefn gn6 ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2dl ph2dlb vdd vss refgen
 
 * compare
 xl1 gp1 gn1 strobe q1 qb1 vdd vss strongarm
@@ -52,8 +52,8 @@ cw_vinn vinn vss 40f
 cw_vrefp vrefp vss 30f
 cw_vrefn vrefn vss 30f
 cw_vcm vcm vss 30f
-cw_ph1e ph1e vss 30f
-cw_ph1eb ph1eb vss 30f
+cw_ph1 ph1 vss 30f
+cw_ph1b ph1b vss 30f
 cw_strobe strobe vss 30f
 cw_ph2dl ph2dl vss 30f
 cw_ph2dlb ph2dlb vss 30f

@@ -4,13 +4,13 @@
 
 * phases
 xclock clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
-+ ph1r1 ph1r1b ph1r2 ph1r2b ph1er1 ph1er1b ph1er2 ph1er2b vdd vss clockgen
++ ph1r1 ph1r1b ph1r2 ph1r2b vdd vss clockgen
 
 * bias and trim
 xbias ibias trim2 trim1 trim0 vbp vcp vcn vbn vcmi vdd vss bias
 
 * flash
-xflash vinp vinn vrefp vrefn vcm ph1e ph1eb ph1er1 ph1er1b ph1er2 ph1er2b ph2d ph2db strobe range_q range_qb
+xflash vinp vinn vrefp vrefn vcm ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2db strobe range_q range_qb
 + t1 t2 t3 t4 t5 t6 qb1 qb2 qb3 qb4 qb5 qb6 vdd vss flash
 
 * residue amplifier
