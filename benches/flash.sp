@@ -35,6 +35,15 @@ rinn vinn_s vinn 50
 xf vinp vinn vrefp vrefn vcm ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2db strobe range_q range_qb
 + q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 vdd 0 flash
 
+* encoder by cosimulation, registering on the rise of CLK
+vreset reset_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
+aencoder_in [clk reset_s range_q q6 q5 q4 q3 q2 q1] [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] encoder_in
+aencoder [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_flag d_code2 d_code1 d_code0] encoder
+aencoder_out [d_flag d_code2 d_code1 d_code0] [flag code2 code1 code0] encoder_out
+.model encoder_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p)
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder.vvp"]
+.model encoder_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
 * decode and bridge load
 cload_q1 q1 0 30f
 cload_qb1 qb1 0 30f

@@ -23,24 +23,24 @@ XM12 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=
 XM13 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=56 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ CMFB half of the sink, matches XM11
 
 * Sense the output common mode
-XC1 outp cmfb sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3   $ 40 fF, small against the 1.1 pF load
-XC2 outn cmfb sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3   $ 40 fF, small against the 1.1 pF load
-XC3 sharep shareb_p sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3   $ equal to the sense cap, halves the CM error each cycle
-XC4 sharen shareb_n sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3   $ equal to the sense cap, halves the CM error each cycle
+XC1 outp cmfb sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ 20 fF, a quarter of the share cap
+XC2 outn cmfb sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ 20 fF, a quarter of the share cap
+XC3 sharep shareb_p sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1   $ 80 fF, cuts the CM error to a fifth each cycle
+XC4 sharen shareb_n sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1   $ 80 fF, cuts the CM error to a fifth each cycle
 
 * Refresh the switched caps to vcm and vbn in ph1
 XM14 sharep ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.26 V overdrive at vcm, ss_cold, recharges 40 fF
 XM15 sharen ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.26 V overdrive at vcm, ss_cold, recharges 40 fF
-XM16 shareb_p ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low side near 0.75 V
-XM17 shareb_n ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low side near 0.75 V
+XM16 shareb_p ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ keeps the 80 fF share cap pole near 1 GHz
+XM17 shareb_n ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ keeps the 80 fF share cap pole near 1 GHz
 
 * Share with the sense caps in ph2
 XM18 sharep ph2 outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ NMOS half of the gate over 0.65 to 1.15 V
 XM19 sharep ph2b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PMOS half of the gate over 0.65 to 1.15 V
 XM20 sharen ph2 outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ NMOS half of the gate over 0.65 to 1.15 V
 XM21 sharen ph2b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ PMOS half of the gate over 0.65 to 1.15 V
-XM22 shareb_p ph2 cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low side near 0.75 V
-XM23 shareb_n ph2 cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low side near 0.75 V
+XM22 shareb_p ph2 cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ keeps the 80 fF share cap pole near 1 GHz
+XM23 shareb_n ph2 cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ keeps the 80 fF share cap pole near 1 GHz
 
 * Estimate output wiring
 cw_outp outp vss 20f   $ route to Cf and the next stage
