@@ -48,3 +48,7 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# CPU time of each run of the last sign-off, from its logs
+review-cpu:
+	$(PYTHON) scripts/cpu_times.py build/signoff/rimscale

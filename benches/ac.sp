@@ -338,5 +338,6 @@ else
   echo "pm_2vpp_deg = $worst2"
   echo "cm_pm_deg = $worstcm"
 end
+rusage time
 .endc
 .end

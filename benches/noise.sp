@@ -282,5 +282,6 @@ else
   echo "Largest amplify-phase contributors, rms V at the output (half that at the input):"
   shell grep onoise_total noise_contributions.txt | tr -d [:blank:] | tr [=] [:] | grep -v -e .id: -e .1overf: -e _thermal: -e _1overf: -e ^onoise_total: | sort -t: -k2 -g -r | head -8 | sed -e s@^onoise_total.@@ | column -t -s:
 end
+rusage time
 .endc
 .end

@@ -23,6 +23,7 @@ vrange_source range_s 0 0
 save v(vinp_s) v(vinn_s) v(xdut.ph1e) v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
 + v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn) v(plate_p) v(plate_n) v(vdd)
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 let vinp = v(vinp_s)

@@ -120,7 +120,7 @@ def run(folder, name, header_text, netlist, stimulus, count, code, vdd, flash=Tr
     lines += [trim_parameters(code), *stimulus, f".tran 0.2n {stop * 1e9:.1f}n", ".control",
               f"save v(vinp_s) v(vinn_s) v({sampling}) v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)"
               " v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn) v(plate_p) v(plate_n) i(vsupply)",
-              "run", "set wr_singlescale", "set wr_vecnames",
+              "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
               "let vinp = v(vinp_s)", "let vinn = v(vinn_s)", f"let ph1e = v({sampling})", "let heldp = v(nextp) - v(plate_p)", "let heldn = v(nextn) - v(plate_n)",
               f"wrdata {name}.txt vinp vinn ph1e v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)"
               " v(code2) v(code1) v(code0) v(flag) heldp heldn",

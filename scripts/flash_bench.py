@@ -113,6 +113,7 @@ L.append("")
 L.append(".control")
 L.append("save v(strobe) v(ph2d) v(vinp) v(vinn) " + " ".join(f"v(xf.gp{j}) v(xf.gn{j}) v(acc{j}) v(sq{j})" for j in range(1, 7)))
 L.append("run")
+L.append("rusage time")
 L.append("let failures = 0")
 L.append("")
 
