@@ -37,7 +37,9 @@ rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
 * next stage: bottom-plate sampling on ph2e, 0.5 pF per side
-* The plate switches pass vcm, where a lone nfet has almost no overdrive at ss, -40 C, 1.7 V.
+* The plates are held at 0.5 V, the next stage's own summing-node level, where a small nfet has
+* overdrive at every corner. Large plate switches would add junction capacitance, which takes a share
+* of the output step when the DAC releases the residue just after ph2e falls.
 * The plate switch opens on the fall of ph2e and fixes the sample, so the later opening of the
 * input switch and any move of the residue amplifier after it do not reach the stored charge.
 xnextd1n ph2ed ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,10 +54,9 @@ xnextnn vresn ph2el nextn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.
 xnextnp vresn ph2elb nextn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnextcp nextp plate_p sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 xnextcn nextn plate_n sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xnextsp plate_p ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnextsn plate_n ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnextsqp plate_p ph2ed vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnextsqn plate_n ph2ed vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vnext_cmi next_cmi 0 0.5
+xnextsp plate_p ph2e next_cmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextsn plate_n ph2e next_cmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_resp vresp 0 50f
 cw_resn vresn 0 50f
 cw_ph2e ph2e 0 30f

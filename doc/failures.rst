@@ -98,3 +98,33 @@ and refines the held values with a bounded secant. A start with zero inductor cu
 with 'timestep too small', so each inductor has a series resistor that is switched from 1 Tohm to
 1 mohm after the transient.
 
+Outer flash thresholds moved by the bootstrap turn-off
+------------------------------------------------------
+
+Once ph1 was made faster, the ramp at tt (schematic) lost conversions at the outer thresholds: an input of
+-242 mV in the 1 Vpp range gave code 0 and one of +243 mV gave code 6, with residues beyond 0.5 V. The
+flash bench alone, with no MDAC on the input, still showed errors below 2 mV. The bootstraps open on the
+fall of ph1 and kick the input by an amount that grows with the input, and with ph1 falling 0.5 ns after
+ph1e that kick arrived while the latches were still regenerating and the generators still tracked the
+input. Opening the generator inputs on ph1e instead was tried first, and made matters worse: the charge
+of the input switches then stayed on the 25 fF unit plates, and the MDAC gain was off by 2 to 3%. The
+generators were returned to ph1, and ph1 now falls 1.1 to 1.5 ns after the strobe, after the latest
+decision (1.05 ns at ss, -40 C, 1.7 V with 1 mV at the latch).
+
+Next-stage plate switch at ss, -40 C, 1.7 V
+-------------------------------------------
+
+The trim bench at ss, -40 C, 1.7 V reported 85 mV of residue error at the mid code. The OTA output was
+within 1.2 mV of its ideal value, but the bench's next-stage plate switch, a 4 um lvt nfet passing vcm
+with its gate at VDD, had 0.8 V of gate drive against a threshold near 0.75 V, so the plate crawled
+during ph2 and the stored residue fell 62 mV short. The plate switches are now CMOS pairs of 20 um.
+
+Slow common-mode recovery after start
+-------------------------------------
+
+At tt, 85 C the first judged conversions of the trim bench were 30 to 55 mV off, because the output
+common mode started near a rail and the switched-capacitor CMFB with equal sense and share capacitors
+only halved its error each cycle. The sense capacitors were reduced to 20 fF and the share capacitors
+raised to 80 fF, so the error falls to about a fifth each cycle, and the low-side share switches were
+widened to keep the common-mode phase margin above 60 degrees (67.7 degrees worst, at ss, -40 C, 1.7 V).
+
