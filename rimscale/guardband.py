@@ -24,18 +24,12 @@ def main():
         print(f"error: guardband: {error}", file=sys.stderr)
         return 1
 
-    # Drift from the search conditions, worst over the codes that pass at 27 C
-    drifts = []
+    # Drift of each code from the search conditions
     for code in range(8):
         base = table[code, 27, 1.8]
         worst = max(table[code, temp, vdd] for temp, vdd in CONDITIONS)
         print(f"code {code}: {base:.3f} mV at 27 C, 1.8 V; worst {worst:.3f} mV; drift {worst - base:.3f} mV")
-        if base <= trim.LIMIT_MV:
-            drifts.append(worst - base)
-    if not drifts:
-        print("error: guardband: no code meets the limit at 27 C, 1.8 V", file=sys.stderr)
-        return 1
-    print(f"guard_band_mv = {max(drifts):.3f}")
+        print(f"drift_code{code}_mv = {max(0.0, worst - base):.3f}")
     return 0
 
 

@@ -7,9 +7,9 @@ from . import stage
 from .measure import RANGE_NAME
 
 LIMIT_MV = 4.0
-# Drift of the residue error from 27 C, 1.8 V to the ends of the supply and
-# temperature ranges at a fixed code, taken from the guard-band run.
-GUARD_BAND_MV = 1.0
+# Drift of the worst residue error from 27 C, 1.8 V to the ends of the supply and temperature ranges,
+# for trim codes 0 to 7, from the guard-band run at tt (make review-guardband, schematic).
+GUARD_BAND_MV = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4
@@ -43,22 +43,21 @@ def residue_errors(folder, header_text, netlist, code, vdd, name):
 
 
 def search(folder, header_path, netlist):
-    """Lowest code whose error in both ranges meets the limit less the guard band, at 27 C and 1.8 V."""
+    """Lowest code whose error in both ranges meets the limit less its guard band, at 27 C and 1.8 V."""
     header_text = stage.header(header_path, temp=SEARCH_TEMP, vdd=SEARCH_VDD)
-    target = LIMIT_MV - GUARD_BAND_MV
     tried = {}
 
     def worst(code):
         if code not in tried:
             errors, _ = residue_errors(folder, header_text, netlist, code, SEARCH_VDD, f"search_code{code}")
             tried[code] = max(errors.values())
-            print(f"search: code {code}: {tried[code]:.3f} mV against {target:.2f} mV", flush=True)
+            print(f"search: code {code}: {tried[code]:.3f} mV against {LIMIT_MV - GUARD_BAND_MV[code]:.2f} mV", flush=True)
         return tried[code]
 
     low, high = 0, 7
     while low < high:
         middle = (low + high) // 2
-        if worst(middle) <= target:
+        if worst(middle) <= LIMIT_MV - GUARD_BAND_MV[middle]:
             high = middle
         else:
             low = middle + 1
@@ -76,7 +75,7 @@ def main():
     except (stage.SimulationError, KeyError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
-    print(f"guard_band_mv = {GUARD_BAND_MV}")
+    print(f"guard_band_mv = {GUARD_BAND_MV[code]}")
     print(f"code = {code}")
     for used in (0, 1):
         print(f"error_{RANGE_NAME[used]}_mv = {trimmed[used]:.4f}")
