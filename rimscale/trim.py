@@ -9,7 +9,7 @@ from .measure import RANGE_NAME
 LIMIT_MV = 4.0
 # Drift of the worst residue error from 27 C, 1.8 V to the ends of the supply and temperature ranges,
 # for trim codes 0 to 7, from the guard-band run at tt (make review-guardband, schematic).
-GUARD_BAND_MV = (1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0)
+GUARD_BAND_MV = (6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17, 0.27)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4

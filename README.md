@@ -66,6 +66,54 @@ The encoder takes T[6:1] and RANGE_Q and registers CODE[2:0] (the ones count of 
 rise of CLK that ends the amplify phase. RANGE_Q already holds the next conversion's range at that edge,
 so the encoder delays it by one conversion and RANGE_FLAG is the range that the conversion used.
 
+## How the stage works
+
+CLK high is the sampling phase. The input is tracked on the bottom plates of the MDAC capacitors through
+bootstrapped switches and on the bottom plates of the flash generators through CMOS switches. The fall
+of ph1e, about 0.2 ns after the fall of CLK, opens the summing-node reset and fixes the MDAC sample, and
+the strobe that follows it fires the six latches. The bootstraps open about a nanosecond later, once the
+latches have decided, and ph2 then closes the feedback loop. Each capacitor's DAC switch closes as soon
+as both of its latches have decided, so no earlier code reaches the DAC. The generators take their
+references on ph2d, after the latest decision. The next stage samples the residue on the fall of PH2E,
+and the latch outputs, with the DAC switches, are released just after that.
+
+| Event (tt, schematic, estimated loads) | Time after the fall of ph1e |
+|---|---|
+| strobe rises | 0.14 ns |
+| ph1 falls, bootstraps open | 1.4 ns (1.7 ns at ss, -40 C, 1.7 V) |
+| ph2 rises, loop closed | 1.9 ns (2.4 ns at ss, -40 C, 1.7 V) |
+| ph2d rises, generators take references | 4.4 ns |
+| PH2E falls, next stage samples | 25 ns |
+| strobe falls, DAC released | PH2E + 0.25 ns |
+| ph2d falls, generator reset takes the latch kick | strobe + 0.85 ns |
+
+RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new reference share in that
+ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes the two ranges.
+
+The OTA bias is trimmed by TRIM[2:0]. The trim procedure picks, at 27 C and 1.8 V for the part's
+process, the lowest code whose worst residue error is at most 4 mV less that code's guard band, the
+drift of its error to the ends of the supply and temperature ranges. The guard bands come from the
+guard-band run at tt (`make review-guardband`) and are kept in `rimscale/trim.py`.
+
+## Benches
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| ramp | deck and post | whole stage, 25 conversions: a 1 Vpp ramp up, a 2 Vpp ramp down, RANGE changed inside ph1 and inside ph2 in both directions | failures by kind and range, codes seen, residue error |
+| startup | deck and post | whole stage from a 100 ns supply ramp, +0.15 V input | cycles to the first of a run of settled conversions |
+| flash | deck (written by scripts/flash_bench.py) | clock generator and flash converting at each nominal threshold, six bench latches of the same design for the latch offsets | threshold errors, generator gains, decision time against ph2d |
+| trim | command | MDAC with its real clock, bias, switches and OTA, latch decisions from the bench 2 ns after the sample; largest residues of alternating sign in both ranges | error after trim and at the mid code, the chosen code |
+| sfdr | command | the trim search, then 64 coherent samples of a -1 dBFS tone at 9.0625 MHz in the 2 Vpp range on the MDAC, and the whole stage for power | SFDR of (k Vref + Vres)/G, power |
+| ac | deck | amplify configuration held at its clocked operating point, every trim code, both ranges | differential and common-mode phase margin |
+| noise | deck | the same held configuration, .noise from 1 kHz to 10 GHz, plus sampled kT/C | input-referred noise estimate and its parts |
+
+The trim and sfdr benches run the MDAC without the flash because a whole-stage run costs about 15 s of
+CPU a conversion. Their latch decisions come from ideal thresholds, which the redundancy makes
+harmless for the residue. The ramp runs the whole stage and prints its residue error beside its
+failure count. The flash bench measures the latch offsets on six bench latches of the latch design,
+driven by a binary search, and the generator part of each threshold on the flash itself, so the
+mismatch samples combine the flash's generators with other draws of the same latch.
+
 ## Layout of the project
 
 | Folder | Contents |
