@@ -4,9 +4,13 @@ CONFIG := signoff/rimscale.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test ramp signoff clean review-switches review-alternating review-guardband review-flash
+.PHONY: all deps cosim test ramp signoff clean review-switches review-alternating review-guardband review-flash review-cpu
 
 all: cosim
+
+# Python packages of the measurement code and the plots
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 # encoder for d_cosim
 cosim: build/cosim/encoder.vvp
@@ -20,7 +24,7 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # the stage converting a ramp in both ranges, with a plot of code and residue
-ramp: cosim
+ramp: deps cosim
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 	$(PYTHON) scripts/plot_ramp.py build/signoff/rimscale.sim.ramp/spec/ramp/$(CORNER)/ramp.txt doc/ramp_$(CORNER).png \
 	    --title "rimscale ramp, $(CORNER), schematic"

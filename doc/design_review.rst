@@ -25,7 +25,9 @@ Findings
        by 6 to 12% and the temperature range costs about 15%. The trim search at 27 C, 1.8 V now
        aims at 4 mV less a guard band that covers the drift to 1.7 to 1.9 V and -40 to 85 C.
      - residue rows at -40, 27 and 85 C on every corner (trim bench); ``make review-guardband``
-     - GUARDBAND_TODAY
+     - At tt (``make review-guardband``, schematic) the drift of the worst error from 27 C, 1.8 V to
+       -40 C and 85 C at 1.7 V and 1.9 V is 6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17 and 0.27 mV for
+       codes 0 to 7. These are the per-code guard bands of the trim search. RESIDUE_TODAY
    * - DR2 generator gain
      - serious
      - A 625 mV threshold is above Vref, so the input share must fall. Generators of 16 units take the

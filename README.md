@@ -114,6 +114,19 @@ failure count. The flash bench measures the latch offsets on six bench latches o
 driven by a binary search, and the generator part of each threshold on the flash itself, so the
 mismatch samples combine the flash's generators with other draws of the same latch.
 
+## Known limitations
+
+- Every figure is from the schematic with estimated wire loads. The MDAC capacitor array and the OTA are
+  not drawn yet, so no row is judged on an extracted layout.
+- The flash level (spice/flash.spice) holds twelve transistors of its own: the two range multiplexers of
+  the reference levels and the two inverters that delay ph2d for the generator level switches. They
+  must move into a leaf cell before the flash is drawn.
+- The residue rows are judged on the MDAC with its latch decisions from the bench. On the whole stage
+  the ramp shows a further offset of about 5 mV at the mid code in each range (see the ramp's
+  residue_error figures), which is not explained yet.
+- The model, the encoder's logic bench, its reset test and its flow are not built yet. They are listed
+  in `signoff/pending`.
+
 ## Layout of the project
 
 | Folder | Contents |
