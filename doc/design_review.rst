@@ -27,14 +27,19 @@ Findings
      - residue rows at -40, 27 and 85 C on every corner (trim bench); ``make review-guardband``
      - At tt (``make review-guardband``, schematic) the drift of the worst error from 27 C, 1.8 V to
        -40 C and 85 C at 1.7 V and 1.9 V is 6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17 and 0.27 mV for
-       codes 0 to 7. These are the per-code guard bands of the trim search. RESIDUE_TODAY
+       codes 0 to 7. These are the per-code guard bands of the trim search. With them the trim picks code 2 at every corner, and the residue rows meet 4 mV everywhere but
+       at ss_cold and 85 C (5.35 mV and 5.20 mV), where the drift is larger than at tt. Those two rows
+       are on the pending list.
    * - DR2 generator gain
      - serious
      - A 625 mV threshold is above Vref, so the input share must fall. Generators of 16 units take the
        input on 16 units (gain 1) in the 1 Vpp range and on 12 (gain 0.75) in the 2 Vpp range, with
        references on 2, 6, 10 and 3, 9, 15 units.
      - flash bench prints each generator's gain beside each threshold error; mismatch rows over 10 seeds
-     - FLASH_TODAY
+     - Every generator's gain is 0.978 (1 Vpp) and 0.735 (2 Vpp) at ss_cold, the same in all twelve,
+       because the top-plate parasitic divides input and references alike. Threshold errors are at most
+       1.2 mV (1 Vpp) and 2.8 mV (2 Vpp) at the corners, and 27.4 mV and 35.6 mV over ten mismatch
+       samples (limits 40 and 60 mV).
    * - DR3 mid-rail switches
      - serious
      - At ss, -40 C, 1.7 V a switch near VCM has almost no overdrive. The OTA input pair is PMOS lvt
@@ -51,13 +56,17 @@ Findings
        and the generators take their references on ph2d, after the latest decision.
      - ``make review-alternating`` (+0.85 V and -0.74 V alternating at ss_cold); flash bench at ss_cold
        prints decision time and ph2d
-     - ALTERNATING_TODAY
+     - ``make review-alternating`` at ss_cold, mid code, whole stage: error 0.61 mV for +0.85 V
+       after -0.74 V and 0.14 mV the other way, no wrong code. ``make review-flash``: the latest latch
+       decision with 1 mV at the latch comes 1.05 ns after the strobe, and ph2d rises 4.66 ns after it.
    * - DR5 range change
      - serious
      - RANGE reached three blocks at different moments. It is registered into range_q on the rise of
        ph2, and the encoder reports with each code the range that the conversion used.
      - ramp bench: RANGE toggles inside ph1 and inside ph2 in both directions
-     - RAMP_TODAY
+     - No failure at tt, ss_cold or ff_hot (``signoff run``), with RANGE toggled inside ph1 and
+       inside ph2 in both directions. An earlier version of the encoder bridge flagged one of those
+       conversions wrongly, which the ramp caught (Design failures, "Encoder flag one conversion early after a range change").
    * - DR6 switch in series
      - serious
      - Capacitors that shared a booster left an unbootstrapped switch in series with each plate. Each
@@ -65,44 +74,54 @@ Findings
        of one side and one group.
      - ``make review-switches`` sweeps the sampling path from 0.4 to 1.4 V; sfdr at every corner
      - The sampling path varies by 3.0 ohm at ss_cold and 3.3 ohm at ff_hot over 0.4 to 1.4 V
-       (limit 10 ohm). SFDR_TODAY
+       (limit 10 ohm). SFDR is 80.5 dB at tt, 67.7 dB at ss_cold and 80.4 dB at ff_hot (limit 66 dB).
    * - DR7 ac operating point
      - serious
      - In .op the switched-capacitor nodes float, so the output common mode ran to a rail. The ac deck
        runs a clocked transient first and holds those nodes at their settled voltages for .op and .ac.
      - ac bench prints both output common modes
-     - AC_TODAY
+     - The operating-point output common mode is within 0.2 mV of the transient one at every
+       corner and code (0.904 V and 0.904 V at ff_hot, code 4). The worst differential phase margin is
+       81.1 degrees and the worst common-mode one 77.9 degrees.
    * - DR8 SFDR untrimmed
      - serious
      - A part trimmed to a low code has a larger gain-like residue error than at the mid code. The sfdr
        bench runs the same trim search and converts at the chosen code.
      - sfdr bench prints the code that it used
-     - SFDR_CODE_TODAY
+     - The sfdr bench used code 2 at every corner and gave 80.5, 67.7 and 80.4 dB at tt, ss_cold
+       and ff_hot. At ss_cold the largest spur is in bin 31.
    * - DR9 model gaps
      - serious
      - The model lacked charge injection, switch and reference terms. It will take a static offset and
        gain error from a long-ph2 MDAC run and tau and slew from a closed-loop step.
      - model_agreement at every corner
-     - Not built yet: the model is listed in signoff/pending.
+     - Not built yet: the model is listed in the pending list.
    * - DR10 CI time
      - serious
      - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
        at short benches, and transients start from an initial condition on the common-mode loop.
      - CPU time of each run, read from its log
-     - CPU_TODAY
+     - ``make review-cpu`` after the CI run: 98.8 CPU-min of simulation in all, and the whole CI run
+       took 108 CPU-min and 21 minutes on 8 cores. The ramp (6.5 against 6 min), start-up (3.8 to 4.0
+       against 2 min) and the ac deck at ss_cold (2.1 against 2 min) are over the plan's table, and every
+       other run is within it.
    * - DR11 bubble rule
      - minor
      - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones.
      - logic bench over all 64 words in both ranges
      - The encoder counts ones (rtl/encoder.sv), and the ramp checks every code against the ones count of
-       T. The logic bench is not built yet and is listed in signoff/pending.
+       T. The logic bench is not built yet and is listed in the pending list.
    * - DR12 noise margin
      - minor
      - The estimate came close to the limit at ff_hot, and the contributors and band were not fixed. The
        figure holds sampled kT/C and the amplify-phase noise from .noise over 1 kHz to 10 GHz, and the
        next stage's own kT/C is printed beside it.
      - noise_2vpp at 85 C on every corner
-     - NOISE_TODAY
+     - The estimate is 315 uV at tt, 309 uV at ss_cold and 337 uV at ff_hot, all at 85 C, against
+       250 uV: sampled kT/C 163 to 192 uV and amplify-phase noise 262 to 277 uV, led by the folding
+       sinks. The OTA input pair adds 0.61 to 0.65 pF to each summing node, six times the plan's
+       estimate. The next stage's own kT/C (66 to 75 uV) is printed beside the figure. The row is in
+       the pending list.
    * - DR13 sub-unit size
      - minor
      - A 250 fF sub-unit is about 11 um square. The array uses 11.03 um squares.
@@ -122,7 +141,8 @@ Findings
        next range. rimscale exports RANGE_Q, the encoder registers on the rise of CLK and delays RANGE_Q
        by one conversion, and the ramp counts wrong flags.
      - ramp bench (failures_flag_1vpp, failures_flag_2vpp); logic bench once built
-     - FLAG_TODAY
+     - No wrong flag at any corner. The ramp found a double clock edge in the encoder bridge on a
+       range change inside ph1, which is fixed (Design failures, "Encoder flag one conversion early after a range change").
    * - S3 next-stage sampling phase
      - serious
      - The bench's next stage sampled on the internal ph2, which the real stage two does not get. rimscale
@@ -137,4 +157,5 @@ Findings
        leakage takes it. The ac deck holds the nodes through large inductors, which have no DC drop, and
        fails if the two output common modes differ by more than 20 mV.
      - ac bench
-     - AC_HOLD_TODAY
+     - The held .op reproduces the transient output common mode within 0.2 mV at every corner
+       and code, so the 20 mV check has not fired.

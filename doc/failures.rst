@@ -128,3 +128,23 @@ only halved its error each cycle. The sense capacitors were reduced to 20 fF and
 raised to 80 fF, so the error falls to about a fifth each cycle, and the low-side share switches were
 widened to keep the common-mode phase margin above 60 degrees (67.7 degrees worst, at ss, -40 C, 1.7 V).
 
+Residue error after trim at ss, 85 C (open)
+-------------------------------------------
+
+With one 1 mV guard band for every code the trim picked code 1 at tt and ff_hot and code 2 at ss_cold,
+and those codes missed 4 mV at 85 C (6.2 mV at ss, 5.3 mV at ff), as the design review predicted. The
+guard-band run at tt gave the drift of each code, from 6.0 mV at code 0 to 0.2 mV at code 6, and the
+search now uses each code's own band. The trim picks code 2 at every corner and meets the limit at tt
+and ff_hot, but ss at 85 C and 1.7 V still gives 5.35 mV in the 1 Vpp range and 5.20 mV in the 2 Vpp
+range, because the drift at ss is larger than at tt. This is the first recorded attempt. Guard bands
+characterised at each process, or a bias that holds gm over temperature, are the next steps.
+
+Input-referred noise above the limit (open)
+-------------------------------------------
+
+The noise estimate at 85 C is 309 to 337 uV against 250 uV. The OTA input pair, 260 um wide for the
+bandwidth it needs, adds about 0.6 pF to each summing node instead of the 0.1 pF that the budget
+assumed, so the sampled kT/C alone is 163 to 192 uV, and the amplify-phase noise is 262 to 277 uV,
+led by the folding sinks. This is the first recorded attempt. Fewer, longer sink devices with less
+transconductance and a narrower input pair at a higher current density are the next steps.
+
