@@ -41,7 +41,7 @@ review-alternating: cosim
 	signoff sim $(CONFIG) alternating --corner ss_cold
 
 review-guardband: cosim
-	signoff sim $(CONFIG) guardband --corner tt
+	signoff sim $(CONFIG) guardband --corner tt,ss_cold,ff_hot
 
 review-flash: cosim
 	signoff sim $(CONFIG) flash --corner ss_cold

@@ -131,8 +131,8 @@ widened to keep the common-mode phase margin above 60 degrees (67.7 degrees wors
 Residue error after trim at ss, 85 C (open)
 -------------------------------------------
 
-With one 1 mV guard band for every code the trim picked code 1 at tt and ff_hot and code 2 at ss_cold,
-and those codes missed 4 mV at 85 C (6.2 mV at ss, 5.3 mV at ff), as the design review predicted. The
+With one 1 mV guard band for every code the trim picked code 1 or 2, and at 85 C those codes missed
+4 mV (5.4 mV at ss_cold with code 2, 5.3 mV at ff_hot with code 1), as the design review predicted. The
 guard-band run at tt gave the drift of each code, from 6.0 mV at code 0 to 0.2 mV at code 6, and the
 search now uses each code's own band. The trim picks code 2 at every corner and meets the limit at tt
 and ff_hot, but ss at 85 C and 1.7 V still gives 5.35 mV in the 1 Vpp range and 5.20 mV in the 2 Vpp

@@ -8,8 +8,12 @@ from .measure import RANGE_NAME
 
 LIMIT_MV = 4.0
 # Drift of the worst residue error from 27 C, 1.8 V to the ends of the supply and temperature ranges,
-# for trim codes 0 to 7, from the guard-band run at tt (make review-guardband, schematic).
-GUARD_BAND_MV = (6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17, 0.27)
+# for trim codes 0 to 7 at each process, from the guard-band run (make review-guardband, schematic).
+GUARD_BAND_MV = {
+    "tt": (6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17, 0.27),
+    "ss": (52.11, 5.89, 3.95, 2.82, 0.61, 0.31, 0.11, 0.03),
+    "ff": (11.79, 6.76, 1.06, 0.80, 0.63, 0.58, 0.58, 0.58),
+}
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4
@@ -42,8 +46,11 @@ def residue_errors(folder, header_text, netlist, code, vdd, name):
     return errors, current
 
 
-def search(folder, header_path, netlist):
+def search(folder, header_path, netlist, process):
     """Lowest code whose error in both ranges meets the limit less its guard band, at 27 C and 1.8 V."""
+    if process not in GUARD_BAND_MV:
+        raise stage.SimulationError(f"no guard bands for process {process!r}; there are {', '.join(GUARD_BAND_MV)}")
+    bands = GUARD_BAND_MV[process]
     header_text = stage.header(header_path, temp=SEARCH_TEMP, vdd=SEARCH_VDD)
     tried = {}
 
@@ -51,13 +58,13 @@ def search(folder, header_path, netlist):
         if code not in tried:
             errors, _ = residue_errors(folder, header_text, netlist, code, SEARCH_VDD, f"search_code{code}")
             tried[code] = max(errors.values())
-            print(f"search: code {code}: {tried[code]:.3f} mV against {LIMIT_MV - GUARD_BAND_MV[code]:.2f} mV", flush=True)
+            print(f"search: code {code}: {tried[code]:.3f} mV against {LIMIT_MV - bands[code]:.2f} mV", flush=True)
         return tried[code]
 
     low, high = 0, 7
     while low < high:
         middle = (low + high) // 2
-        if worst(middle) <= LIMIT_MV - GUARD_BAND_MV[middle]:
+        if worst(middle) <= LIMIT_MV - bands[middle]:
             high = middle
         else:
             low = middle + 1
@@ -68,14 +75,15 @@ def main():
     try:
         folder, header_path, netlist = stage.environment()
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        code, _ = search(folder, header_path, netlist)
+        process = os.environ["SIGNOFF_PROCESS"]
+        code, _ = search(folder, header_path, netlist, process)
         header_text = stage.header(header_path)
         trimmed, _ = residue_errors(folder, header_text, netlist, code, vdd, "row_trimmed")
         mid = trimmed if code == MID_CODE else residue_errors(folder, header_text, netlist, MID_CODE, vdd, "row_mid")[0]
     except (stage.SimulationError, KeyError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1
-    print(f"guard_band_mv = {GUARD_BAND_MV[code]}")
+    print(f"guard_band_mv = {GUARD_BAND_MV[process][code]}")
     print(f"code = {code}")
     for used in (0, 1):
         print(f"error_{RANGE_NAME[used]}_mv = {trimmed[used]:.4f}")
