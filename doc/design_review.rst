@@ -25,11 +25,13 @@ Findings
        by 6 to 12% and the temperature range costs about 15%. The trim search at 27 C, 1.8 V now
        aims at 4 mV less a guard band that covers the drift to 1.7 to 1.9 V and -40 to 85 C.
      - residue rows at -40, 27 and 85 C on every corner (trim bench); ``make review-guardband``
-     - At tt (``make review-guardband``, schematic) the drift of the worst error from 27 C, 1.8 V to
-       -40 C and 85 C at 1.7 V and 1.9 V is 6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17 and 0.27 mV for
-       codes 0 to 7. These are the per-code guard bands of the trim search. With them the trim picks code 2 at every corner, and the residue rows meet 4 mV everywhere but
-       at ss_cold and 85 C (5.35 mV and 5.20 mV), where the drift is larger than at tt. Those two rows
-       are on the pending list.
+     - ``make review-guardband`` (schematic) gives the drift of the worst error from 27 C, 1.8 V to
+       -40 C and 85 C at 1.7 V and 1.9 V for codes 0 to 7: 6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17
+       and 0.27 mV at tt, 52.1, 5.89, 3.95, 2.82, 0.61, 0.31, 0.11 and 0.03 mV at ss and 11.8, 6.76,
+       1.06, 0.80, 0.63, 0.58, 0.58 and 0.58 mV at ff. These are the per-code guard bands of the trim
+       search for each process. The trim picks code 2 at tt and ff_hot and code 3 at ss_cold, and the
+       residue rows meet 4 mV at every corner and temperature, worst 3.00 mV (1 Vpp) and 2.89 mV
+       (2 Vpp) at ss_cold and 85 C. A single band taken from tt left 5.35 mV there.
    * - DR2 generator gain
      - serious
      - A 625 mV threshold is above Vref, so the input share must fall. Generators of 16 units take the
@@ -74,7 +76,7 @@ Findings
        of one side and one group.
      - ``make review-switches`` sweeps the sampling path from 0.4 to 1.4 V; sfdr at every corner
      - The sampling path varies by 3.0 ohm at ss_cold and 3.3 ohm at ff_hot over 0.4 to 1.4 V
-       (limit 10 ohm). SFDR is 80.5 dB at tt, 67.7 dB at ss_cold and 80.4 dB at ff_hot (limit 66 dB).
+       (limit 10 ohm). SFDR is 80.5 dB at tt, 71.2 dB at ss_cold and 80.4 dB at ff_hot (limit 66 dB).
    * - DR7 ac operating point
      - serious
      - In .op the switched-capacitor nodes float, so the output common mode ran to a rail. The ac deck
@@ -88,8 +90,8 @@ Findings
      - A part trimmed to a low code has a larger gain-like residue error than at the mid code. The sfdr
        bench runs the same trim search and converts at the chosen code.
      - sfdr bench prints the code that it used
-     - The sfdr bench used code 2 at every corner and gave 80.5, 67.7 and 80.4 dB at tt, ss_cold
-       and ff_hot. At ss_cold the largest spur is in bin 31.
+     - The sfdr bench used code 2 at tt and ff_hot and code 3 at ss_cold, and gave 80.5, 71.2 and
+       80.4 dB. At ss_cold the largest spur is in bin 31.
    * - DR9 model gaps
      - serious
      - The model lacked charge injection, switch and reference terms. It will take a static offset and
@@ -101,10 +103,10 @@ Findings
      - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
        at short benches, and transients start from an initial condition on the common-mode loop.
      - CPU time of each run, read from its log
-     - ``make review-cpu`` after the CI run: 98.8 CPU-min of simulation in all, and the whole CI run
-       took 108 CPU-min and 21 minutes on 8 cores. The ramp (6.5 against 6 min), start-up (3.8 to 4.0
-       against 2 min) and the ac deck at ss_cold (2.1 against 2 min) are over the plan's table, and every
-       other run is within it.
+     - ``make review-cpu`` after the last CI run: 111 CPU-min of simulation in all, and the whole CI run
+       took 114 CPU-min and 20 minutes on 8 cores. The ramp (6.8 to 7.0 against 6 min), start-up (4.4
+       to 4.7 against 2 min) and the ac deck (2.2 and 2.5 against 2 min at tt and ss_cold) are over the
+       plan's table, and every other run is within it.
    * - DR11 bubble rule
      - minor
      - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones.

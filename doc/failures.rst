@@ -128,16 +128,16 @@ only halved its error each cycle. The sense capacitors were reduced to 20 fF and
 raised to 80 fF, so the error falls to about a fifth each cycle, and the low-side share switches were
 widened to keep the common-mode phase margin above 60 degrees (67.7 degrees worst, at ss, -40 C, 1.7 V).
 
-Residue error after trim at ss, 85 C (open)
--------------------------------------------
+Residue error after trim at 85 C
+--------------------------------
 
 With one 1 mV guard band for every code the trim picked code 1 or 2, and at 85 C those codes missed
 4 mV (5.4 mV at ss_cold with code 2, 5.3 mV at ff_hot with code 1), as the design review predicted. The
 guard-band run at tt gave the drift of each code, from 6.0 mV at code 0 to 0.2 mV at code 6, and the
-search now uses each code's own band. The trim picks code 2 at every corner and meets the limit at tt
-and ff_hot, but ss at 85 C and 1.7 V still gives 5.35 mV in the 1 Vpp range and 5.20 mV in the 2 Vpp
-range, because the drift at ss is larger than at tt. This is the first recorded attempt. Guard bands
-characterised at each process, or a bias that holds gm over temperature, are the next steps.
+search was given each code's own band. That met the limit at tt and ff_hot, but ss at 85 C and 1.7 V
+still gave 5.35 mV with code 2, because the drift at ss is larger (3.95 mV at code 2 against 2.32 mV at
+tt). The guard bands are now characterised at each process, and the search takes the table of the
+part's process, so it picks code 3 at ss, where 85 C gives 3.0 mV.
 
 Input-referred noise above the limit (open)
 -------------------------------------------

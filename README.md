@@ -29,8 +29,8 @@ yet, and the model is not built, so no figure is from an extracted layout or fro
 |---|---|---|---|---|
 | Ramp failures, both ranges, tt | 0 | 0 | 0 | met |
 | Ramp failures, every corner | 0 | 0 | 0 to 0 | met |
-| Residue error after trim, 1 Vpp | 4 mV | 5.35 mV (ss_cold, 85 C) | 0.17 to 5.35 mV | missed, pending |
-| Residue error after trim, 2 Vpp | 4 mV | 5.20 mV (ss_cold, 85 C) | 0.17 to 5.20 mV | missed, pending |
+| Residue error after trim, 1 Vpp | 4 mV | 3.00 mV (ss_cold, 85 C) | 0.17 to 3.00 mV | met (stretch 2 mV missed) |
+| Residue error after trim, 2 Vpp | 4 mV | 2.89 mV (ss_cold, 85 C) | 0.17 to 2.89 mV | met (stretch 2 mV missed) |
 | Residue error at the mid code before trim, 1 Vpp / 2 Vpp | reported | 1.73 / 1.78 mV (tt, -40 C) | 0.15 to 1.78 mV | reported |
 | Flash threshold error, 1 Vpp | 40 mV | 1.16 mV (ss_cold) | 0.72 to 1.16 mV | met |
 | Flash threshold error, 2 Vpp | 60 mV | 2.82 mV (ss_cold) | 1.98 to 2.82 mV | met |
@@ -39,12 +39,13 @@ yet, and the model is not built, so no figure is from an extracted layout or fro
 | OTA phase margin, 1 Vpp and 2 Vpp, worst trim code | 60 deg | 81.1 deg (ff_hot) | 81.1 to 90.1 deg | met |
 | CMFB phase margin, worst trim code | 60 deg | 77.9 deg (ss_cold) | 77.9 to 85.2 deg | met |
 | Start-up from a supply ramp | 40 cycles | 5 cycles | 5 cycles | met |
-| SFDR, 2 Vpp, 9.0625 MHz, 64 samples | 66 dB | 67.7 dB (ss_cold) | 67.7 to 80.5 dB | met (stretch 72 dB missed) |
+| SFDR, 2 Vpp, 9.0625 MHz, 64 samples | 66 dB | 71.2 dB (ss_cold) | 71.2 to 80.5 dB | met (stretch 72 dB missed) |
 | Input-referred noise, 2 Vpp, 85 C (estimate from .noise plus kT/C) | 250 uV | 337 uV (ff_hot) | 309 to 337 uV | missed, pending |
 | Power, tt, converting | 3 mW | 1.20 mW | 1.20 mW | met |
 | Model SNDR and agreement, logic bench, reset test, flow | | not built | | pending |
 
-The trim chose code 2 at every corner (27 C, 1.8 V, with the per-code guard bands of the tt run).
+The trim chose code 2 at tt and ff_hot and code 3 at ss_cold (27 C, 1.8 V, with the per-code guard bands
+of the part's process).
 The ramp at tt, with code and residue against the input, from the same run:
 
 ![Ramp at tt](doc/ramp_tt.png)
@@ -120,7 +121,7 @@ ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes t
 The OTA bias is trimmed by TRIM[2:0]. The trim procedure picks, at 27 C and 1.8 V for the part's
 process, the lowest code whose worst residue error is at most 4 mV less that code's guard band, the
 drift of its error to the ends of the supply and temperature ranges. The guard bands come from the
-guard-band run at tt (`make review-guardband`) and are kept in `rimscale/trim.py`.
+guard-band run at tt, ss_cold and ff_hot (`make review-guardband`) and are kept in `rimscale/trim.py`.
 
 ## Benches
 
