@@ -45,8 +45,8 @@ yet, and the model is not built, so no figure is from an extracted layout or fro
 | Model SNDR and agreement, logic bench, reset test, flow | | not built | | pending |
 
 The trim chose code 2 at tt and ff_hot and code 3 at ss_cold (27 C, 1.8 V, with the per-code guard bands
-of the part's process).
-The ramp at tt, with code and residue against the input, from the same run:
+of the part's process). The plot shows code and residue against the input for the ramp at tt, from the
+record of the ramp bench in a CI run of the same day (schematic):
 
 ![Ramp at tt](doc/ramp_tt.png)
 
