@@ -4,7 +4,7 @@ CONFIG := signoff/rimscale.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cosim test ramp signoff clean review-switches review-alternating review-guardband review-flash review-cpu
+.PHONY: all deps cosim test ramp signoff clean review-switches review-clock review-alternating review-guardband review-flash review-cpu
 
 all: cosim
 
@@ -36,6 +36,9 @@ benches/flash.sp: scripts/flash_bench.py
 # review runs, printed and recorded in doc/design_review.rst
 review-switches: cosim
 	signoff sim $(CONFIG) switches --corner ss_cold,tt,ff_hot
+
+review-clock:
+	signoff sim $(CONFIG) clock --corner ss_cold,tt,ff_hot
 
 review-alternating: cosim
 	signoff sim $(CONFIG) alternating --corner ss_cold

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They
 worked concrete cases through it by hand and reported only faults that they could show. The plan was
 then fixed, and every fix below is in the first cut of the circuits. A second reading of the plan gave
-four more cases (S1 to S4). Each row names the run that covers it and what that run shows today. Every
-figure is from the schematic, with estimated wire loads, unless the row says otherwise.
+four more cases (S1 to S4). Each row names the run that covers it and what that run shows today: a make
+target where one is named, otherwise the CI sign-off run (``signoff run signoff/rimscale.toml``) of
+2026-12-20. Every figure is from the schematic, with estimated wire loads.
 
 Findings
 --------
@@ -152,7 +153,8 @@ Findings
        wire load. The next stage samples on its bottom plate, so the stored residue is fixed at the fall
        of PH2E.
      - every stage bench
-     - The strobe, and with it the DAC switches, stays on until 0.2 to 0.3 ns after PH2E falls.
+     - ``make review-clock``: the strobe, and with it the DAC switches, stays on until 0.22 ns (ff_hot)
+       to 0.32 ns (ss_cold) after PH2E falls.
    * - S4 ac operating point through 1 Tohm
      - serious
      - GMIN and switch leakage across a 1 Tohm holding resistor leave the common-mode control node where

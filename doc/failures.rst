@@ -117,7 +117,11 @@ Next-stage plate switch at ss, -40 C, 1.7 V
 The trim bench at ss, -40 C, 1.7 V reported 85 mV of residue error at the mid code. The OTA output was
 within 1.2 mV of its ideal value, but the bench's next-stage plate switch, a 4 um lvt nfet passing vcm
 with its gate at VDD, had 0.8 V of gate drive against a threshold near 0.75 V, so the plate crawled
-during ph2 and the stored residue fell 62 mV short. The plate switches are now CMOS pairs of 20 um.
+during ph2 and the stored residue fell 62 mV short. CMOS pairs of 20 um were tried first and made tt
+worse (7 mV at every code): their junction capacitance on the floating plate took a share of the output
+step when the DAC released the residue just after PH2E. The plates are now held at 0.5 V, the next
+stage's own summing-node level, by 4 um lvt nfets, which have overdrive at every corner and little
+junction capacitance.
 
 Slow common-mode recovery after start
 -------------------------------------

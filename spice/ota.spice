@@ -29,8 +29,8 @@ XC3 sharep shareb_p sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1   $ 80 fF, cuts the C
 XC4 sharen shareb_n sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1   $ 80 fF, cuts the CM error to a fifth each cycle
 
 * Refresh the switched caps to vcm and vbn in ph1
-XM14 sharep ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.26 V overdrive at vcm, ss_cold, recharges 40 fF
-XM15 sharen ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.26 V overdrive at vcm, ss_cold, recharges 40 fF
+XM14 sharep ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.26 V overdrive at vcm, ss_cold, recharges 80 fF
+XM15 sharen ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.26 V overdrive at vcm, ss_cold, recharges 80 fF
 XM16 shareb_p ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ keeps the 80 fF share cap pole near 1 GHz
 XM17 shareb_n ph1 vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ keeps the 80 fF share cap pole near 1 GHz
 

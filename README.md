@@ -105,15 +105,19 @@ as both of its latches have decided, so no earlier code reaches the DAC. The gen
 references on ph2d, after the latest decision. The next stage samples the residue on the fall of PH2E,
 and the latch outputs, with the DAC switches, are released just after that.
 
-| Event (tt, schematic, estimated loads) | Time after the fall of ph1e |
+| Event | Time after the fall of ph1e, tt (ss_cold) |
 |---|---|
-| strobe rises | 0.14 ns |
-| ph1 falls, bootstraps open | 1.4 ns (1.7 ns at ss, -40 C, 1.7 V) |
-| ph2 rises, loop closed | 1.9 ns (2.4 ns at ss, -40 C, 1.7 V) |
-| ph2d rises, generators take references | 4.4 ns |
-| PH2E falls, next stage samples | 25 ns |
-| strobe falls, DAC released | PH2E + 0.25 ns |
-| ph2d falls, generator reset takes the latch kick | strobe + 0.85 ns |
+| strobe rises | 0.14 ns (0.21 ns) |
+| ph1 falls, bootstraps open | 1.38 ns (1.73 ns) |
+| ph2 rises, loop closed | 1.95 ns (2.48 ns) |
+| ph2d rises, generators take references | 4.49 ns (5.60 ns) |
+| PH2E falls, next stage samples | about 25 ns |
+| strobe falls, DAC released | PH2E + 0.26 ns (0.32 ns) |
+| ph2d falls, generator reset takes the latch kick | strobe + 0.85 ns (1.07 ns) |
+| ph1 rises, generators take the input | ph2d + 1.08 ns (1.32 ns) |
+
+The times come from the clock bench (`make review-clock`, schematic, with the estimated loads of the
+flash, the MDAC and the next stage).
 
 RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new reference share in that
 ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes the two ranges.
@@ -150,8 +154,8 @@ mismatch samples combine the flash's generators with other draws of the same lat
   the reference levels and the two inverters that delay ph2d for the generator level switches. They
   must move into a leaf cell before the flash is drawn.
 - The residue rows are judged on the MDAC with its latch decisions from the bench. On the whole stage
-  the ramp shows a further offset of about 5 mV at the mid code in each range (see the ramp's
-  residue_error figures), which is not explained yet.
+  the ramp bench at tt (CI sign-off run of 2026-12-20) shows a further offset of about 5 mV at the mid
+  code in each range, which is not explained yet.
 - The model, the encoder's logic bench, its reset test and its flow are not built yet. They are listed
   in `signoff/pending`.
 
