@@ -4,7 +4,7 @@ CONFIG := signoff/rimscale.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cosim test ramp signoff clean review-switches review-clock review-alternating review-guardband review-flash review-cpu
+.PHONY: all deps cosim layout test ramp signoff clean review-switches review-clock review-alternating review-guardband review-flash review-cpu
 
 all: cosim
 
@@ -18,6 +18,16 @@ cosim: build/cosim/encoder.vvp
 build/cosim/encoder.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s encoder_cosim -o $@ rtl/encoder_cosim.sv rtl/encoder.sv
+
+# drawn blocks, from their klayout.db scripts
+LAYOUT_PYTHON ?= python3
+DRAWN := mdac_caps ota
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/layers.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # unit tests of the measurement code
 test:
@@ -59,3 +69,37 @@ clean:
 # CPU time of each run of the last sign-off, from its logs
 review-cpu:
 	$(PYTHON) scripts/cpu_times.py build/signoff/rimscale
+
+.PHONY: review-stress review-crossings
+
+# largest gate-source, gate-drain and drain-source voltage of every transistor of the stage
+review-stress: cosim
+	-signoff sim $(CONFIG) stress --corner ff_hot,ss_cold -j 2 --out build/review/stress
+	$(PYTHON) -m rimscale.stress --report build/review/stress/spec/stress/ff_hot build/review/stress/spec/stress/ss_cold
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSINGS := ss_1v7_m40,ff_1v7_85,sf_1v7_m40,sf_1v9_85,fs_1v7_m40,fs_1v9_85,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := clock switches flash ac startup stress
+
+review-crossings: cosim
+	-signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/review/crossings
+	$(PYTHON) review/table.py build/review/crossings --crossings $(CROSSINGS)
+
+.PHONY: layout-plots
+
+# pictures of the drawn blocks, the OTA's once build/gds/ota.gds exists
+layout-plots: build/gds/mdac_caps.gds
+	$(PYTHON) scripts/plot_layout.py build/gds/mdac_caps.gds doc/mdac_caps_layout.png
+	if [ -f build/gds/ota.gds ]; then $(PYTHON) scripts/plot_layout.py build/gds/ota.gds doc/ota_layout.png; fi
+
+.PHONY: review-mismatch review-skew
+
+# offset and gain error of the stage on ten mismatch samples, with their spread
+review-mismatch: cosim
+	-signoff sim $(CONFIG) mismatch --corner tt --samples 10 -j 2 --out build/review/mismatch
+	$(PYTHON) -m rimscale.mismatch --expect 10 --report build/review/mismatch/spec/mismatch/tt_sample_*
+
+# sampling instants of the MDAC and the flash, then fast tones through the whole stage
+review-skew: cosim
+	signoff sim $(CONFIG) skew --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) tones --corner ss_cold

@@ -1,5 +1,12 @@
 * Amplify-phase loop gain of the MDAC over the trim codes
 
+* blocks around the OTA, for the configuration that lists the OTA alone
+.include ../spice/clockgen.spice
+.include ../spice/bias.spice
+.include ../spice/bootstrap.spice
+.include ../spice/mdac_caps.spice
+.include ../spice/mdac_switches.spice
+
 * supply through the package
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 0.2

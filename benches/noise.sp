@@ -134,10 +134,11 @@ cdeadp xota.foldp 0 1e-18
 cdeadn xota.foldn 0 1e-18
 cshort vresp vresn 1e-18
 
-* kit capacitance at the corner: one Cu (two sub-units) and one next-stage capacitor
+* capacitance at the corner: capacitor 1 of a second array, bottom plate to summing node, and one
+* next-stage capacitor
 vprobe_cu probe_cu 0 dc 0 ac 0
-xprobe_cua probe_cu 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-xprobe_cub probe_cu 0 sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+vprobe_sum probe_sum 0 0
+xprobe_array probe_cu 0 0 0 0 0 0 0 probe_sum 0 0 0 0 mdac_caps
 vprobe_next probe_next 0 dc 0 ac 0
 xprobe_next probe_next 0 sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 
@@ -250,7 +251,7 @@ alter vprobe_next acmag = 1
 ac lin 1 1meg 1meg
 let omega = 2 * pi * real(frequency)
 let c_sum = imag(1 / (v(xp) - v(xn))) / omega
-let cu = abs(imag(i(vprobe_cu))) / omega
+let cu = abs(imag(i(vprobe_sum))) / omega
 let c_next = abs(imag(i(vprobe_next))) / omega
 let kt = {$opplot}.kt
 let amplify_uv = {$noiseplot}.amplify_uv
@@ -262,7 +263,7 @@ let input_uv = sqrt(sampled_uv ^ 2 + amplify_uv ^ 2)
 let cp_ff = (c_sum - 5 * cu) * 1e15
 let c_sum_ff = c_sum * 1e15
 let cu_ff = cu * 1e15
-if cu_ff > 100 & cu_ff < 1000 & cp_ff > 0 & cp_ff < 2000 & amplify_uv > 0 & amplify_uv < 10000
+if cu_ff > 100 & cu_ff < 2000 & cp_ff > 0 & cp_ff < 2000 & amplify_uv > 0 & amplify_uv < 10000
   echo "cu_ff = $&cu_ff"
   echo "c_sum_ff = $&c_sum_ff"
   echo "cp_ff = $&cp_ff"

@@ -20,7 +20,7 @@ vinn_source vinn_s 0 pwl(0 1.1425 80n 1.1425 480n 0.6575 530n 0.415 930n 1.385 9
 vrange_source range_s 0 pwl(0 0 468n 0 468.2n {vdd} 942n {vdd} 942.2n 0 1042n 0 1042.2n {vdd} 1168n {vdd} 1168.2n 0)
 
 * start the common-mode loop near its settled level to shorten warm-up
-.ic v(xdut.xmdac.xota.cmfb)=0.74
+.ic v(xdut.xmdac.xota.cmfb)=0.84
 
 .tran 0.2n 1262n
 .control

@@ -143,12 +143,37 @@ still gave 5.35 mV with code 2, because the drift at ss is larger (3.95 mV at co
 tt). The guard bands are now characterised at each process, and the search takes the table of the
 part's process, so it picks code 3 at ss, where 85 C gives 3.0 mV.
 
-Input-referred noise above the limit (open)
--------------------------------------------
+Input-referred noise above the limit
+-------------------------------------
 
-The noise estimate at 85 C is 309 to 337 uV against 250 uV. The OTA input pair, 260 um wide for the
-bandwidth it needs, adds about 0.6 pF to each summing node instead of the 0.1 pF that the budget
-assumed, so the sampled kT/C alone is 163 to 192 uV, and the amplify-phase noise is 262 to 277 uV,
-led by the folding sinks. This is the first recorded attempt. Fewer, longer sink devices with less
-transconductance and a narrower input pair at a higher current density are the next steps.
+The first cut gave 309 to 337 uV at 85 C against 250 uV (first attempt, schematic). The 260 um by 0.6 um
+input pair put about 0.65 pF on each summing node, so the feedback factor was 0.16 and the sampled kT/C
+alone 163 to 192 uV, and the amplify-phase noise (262 to 277 uV) was led by the four folding sinks, which
+ran at a gm/Id near 10 with more gm than the pair. The second attempt was worked at ff_hot, where the
+kit's low capacitance makes the estimate largest, with ``signoff sim signoff/rimscale.toml noise`` on the
+schematic after each step:
 
+- The unit capacitor was doubled to 1 pF (two 15.65 um sub-units). ff_hot went to 259 uV (sampled kT/C
+  127 uV, amplify phase 225 uV).
+- Sinks of 18 um by 3 um halved their gm but ran in triode at ff_hot (saturation voltage 0.46 V against
+  0.36 V across them). At 40 um by 3 um they sit at a gm/Id of 5.4 and the estimate was 222 uV, but their
+  drains were only 0.05 V above saturation. A weaker cascode-bias diode raised the folding nodes to 0.41
+  to 0.51 V.
+- An input pair of 150 um by 0.35 um cut the summing-node load to 0.29 pF (217 uV), but its output
+  conductance rose fourfold at the lower drain voltage, and the DC gain fell to about 62 dB. The pair is
+  220 um by 0.5 um with 2 um NMOS cascodes instead, which keeps 0.42 pF on the summing node.
+- The residue then settled too slowly at the low trim codes (4.6 mV at code 3 at ss, 27 C), because the
+  load had grown with the unit capacitor. Every OTA current was raised by half (tail 600 uA) and the pair
+  widened to 300 um, which gives 205 to 223 uV at 85 C on the three corners.
+
+Unit capacitor and array parasitics
+-----------------------------------
+
+The first drawn array let each met4 top plate reach over the met3 ring, 0.45 um from its own met4 ring,
+and ran the grounded met2 band under whole bottom plates. The extraction gave 150 fF from each summing
+node to ground (about 15 fF a sub-unit) and 82 to 103 fF on the bottom plates. The top plate now stays
+inside capm with a 2.3 um gap to its ring, the summing-node via4 sits between the MIM contacts, the met5
+strip runs over the active columns only, and the met2 band lies only under the gaps. A split band left
+four end-column dummies with floating bottom plates, which LVS reported as extra nets, so the band is now
+tied to the grounded met3 at the array edges too. Without the rings between active sub-units C1 came out
+75 aF below Cf (72 ppm); with them every capacitor extracts to the same value.

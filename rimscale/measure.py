@@ -116,12 +116,13 @@ def bits(time, signals, when, threshold):
     return [(at(time, signal, when) > threshold).astype(int) for signal in signals]
 
 
-def conversions(table, vdd, skip=0, code_delay=3e-9):
+def conversions(table, vdd, skip=0, code_delay=3e-9, aperture=0.0):
     """One Conversion for each sampling instant whose residue and code lie inside the record.
 
-    The sampling instant is the fall of ph1e. The residue is read on the next
-    stage's capacitors just after ph2e falls, and the code and flag of the
-    encoder code_delay after that, once the encoder has registered them.
+    The sampling instant is the fall of ph1e, and the input is read aperture
+    seconds after it. The residue is read on the next stage's capacitors just
+    after ph2e falls, and the code and flag of the encoder code_delay after
+    that, once the encoder has registered them.
     """
     time = table["time"]
     half = vdd / 2
@@ -136,7 +137,7 @@ def conversions(table, vdd, skip=0, code_delay=3e-9):
         read_time = end_time + code_delay
         if read_time > time[-1]:
             break
-        vin = float(at(time, table["vinp"] - table["vinn"], sample_time)[0])
+        vin = float(at(time, table["vinp"] - table["vinn"], sample_time + aperture)[0])
         range_used = int(at(time, table["range_q"], sample_time)[0] > half)
         therm = bits(time, [table[f"t{index}"] for index in range(1, 7)], end_time - 0.2e-9, half)
         code_bits = bits(time, [table["code2"], table["code1"], table["code0"]], read_time, half)
@@ -147,6 +148,42 @@ def conversions(table, vdd, skip=0, code_delay=3e-9):
     if not found:
         raise MeasureError("the record holds no whole conversion")
     return found
+
+
+def effective_offsets(table, records, window=3e-9, least_slope=1e6):
+    """For each conversion on a moving input, the time from its sampling instant to the instant whose input gives its residue.
+
+    The input at that instant is (residue + k Vref) / G. Conversions whose input
+    moves slower than least_slope (V/s) around the sample, or whose level is not
+    crossed within the window, give None.
+    """
+    time = table["time"]
+    differential = table["vinp"] - table["vinn"]
+    offsets = []
+    for record in records:
+        start, stop = record.sample_time - window, record.sample_time + window
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"the window around {record.sample_time:.4g} s lies outside the record")
+        span = (time >= start) & (time <= stop)
+        times = np.concatenate(([start], time[span], [stop]))
+        levels = np.interp(times, time, differential)
+        slope = (levels[-1] - levels[0]) / (stop - start)
+        if abs(slope) < least_slope:
+            offsets.append(None)
+            continue
+        wanted = (record.residue + record.k * VREF) / GAIN[record.range_used]
+        edge = "rise" if slope > 0 else "fall"
+        found = crossings(times, levels, wanted, edge)
+        offsets.append(float(found[np.argmin(abs(found - record.sample_time))] - record.sample_time) if found.size else None)
+    return offsets
+
+
+def aperture_delay(table, records, **options):
+    """Median time from the sampling instant to the effective one, over the conversions on a moving input."""
+    offsets = [offset for offset in effective_offsets(table, records, **options) if offset is not None]
+    if not offsets:
+        raise MeasureError("no conversion on a moving input, so the aperture delay is undecided")
+    return float(np.median(offsets))
 
 
 def ramp_failures(records):

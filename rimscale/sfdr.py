@@ -35,7 +35,7 @@ def main():
     try:
         folder, header_path, netlist = stage.environment()
         vdd = float(os.environ["SIGNOFF_VDD"])
-        code, _ = trim.search(folder, header_path, netlist, os.environ["SIGNOFF_PROCESS"])
+        code, _ = trim.search(folder, header_path, netlist)
         count = WARM_UP + SAMPLES
         records, _ = stage.run(folder, "tone", stage.header(header_path), netlist, tone_source(count), count, code, vdd, flash=False)
         records = records[WARM_UP:]

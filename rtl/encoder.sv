@@ -21,9 +21,10 @@ module encoder (
         return count;
     endfunction
 
-    // Register on the rise of ph2d. range_q was already updated at the rise of
-    // ph2 for the next conversion, so the flag takes the value held one
-    // conversion earlier, which is the range this conversion sampled with.
+    // Register on the rise of CLK, while the latches still hold their decision.
+    // range_q was already updated at the rise of ph2 for the next conversion,
+    // so the flag takes the value held one conversion earlier, which is the
+    // range this conversion sampled with.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code       <= 3'd0;

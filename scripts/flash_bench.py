@@ -1,193 +1,266 @@
 #!/usr/bin/env python3
-"""Write the flash threshold bench, benches/flash.sp."""
+"""Flash threshold bench writer"""
+
 import sys
 
-T = 50.0          # ns
-T0 = 30.3         # first strobe rise with the bench clock, tt
-NCONV = 14        # strobes 0..13
-nom1 = [-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125]
-nom2 = [2 * v for v in nom1]
+PERIOD_NS = 50.0
+FIRST_STROBE_NS = 30.3
+CONVERSIONS = 14
+THRESHOLDS = {1: [-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125],
+              2: [-0.625, -0.375, -0.125, 0.125, 0.375, 0.625]}
+LATCHES = range(1, 7)
+SEARCH_WINDOWS = 11
+SEARCH_STEP = 16e-3
+TIMING_STEP = 1e-3
+WINDOW_NS = 10.0
+INTEGRATOR_FARAD = 1e-9
+COMMON_MODE = 0.9
 
 
-def tk(k):
-    return T0 + T * k
+def strobe_time(conversion):
+    return FIRST_STROBE_NS + PERIOD_NS * conversion
 
 
-# input per conversion: 1..6 at the 1 Vpp thresholds, 7..12 at the 2 Vpp thresholds
-xk = [0.0] * NCONV
-for j in range(6):
-    xk[1 + j] = nom1[j]
-    xk[7 + j] = nom2[j]
-
-L = []
-L.append("* Flash threshold bench")
-L.append("* Written by scripts/flash_bench.py; edit that script, not this deck.")
-L.append("")
-L.append(".include ../spice/flash.spice")
-L.append("")
-L.append(".options reltol=1e-3")
-L.append("")
-L.append("* supply")
-L.append("vsupply vsup 0 {vdd}")
-L.append("rsupply vsup vdd 0.2")
-L.append("")
-L.append("* references through their bond wires")
-L.append("vrefp_source vrefp_s 0 1.15")
-L.append("rrefp vrefp_s vrefp 10")
-L.append("vrefn_source vrefn_s 0 0.65")
-L.append("rrefn vrefn_s vrefn 10")
-L.append("vcm_source vcm_s 0 0.9")
-L.append("rvcm vcm_s vcm 10")
-L.append("")
-L.append("* clock and range, 2 Vpp from the seventh conversion")
-L.append("vclock clk_s 0 pulse(0 {vdd} 5n 100p 100p 24.9n 50n)")
-L.append("rclock clk_s clk 50")
-tr = tk(6) - 10
-L.append(f"vrange range_s 0 pwl(0 0 {tr:.1f}n 0 {tr + 0.1:.1f}n {{vdd}})")
-L.append("rrange range_s range 1k")
-L.append("xclk clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb")
-L.append("+ ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen")
-L.append("")
-L.append("* input at each nominal threshold in turn, changed in the middle of ph2")
-pp, pn = ["0 0.9"], ["0 0.9"]
-for k in range(1, NCONV):
-    t = tk(k - 1) + 20
-    a, b = 0.9 + xk[k - 1] / 2, 0.9 + xk[k] / 2
-    pp.append(f"{t:.1f}n {a:.5f} {t + 0.1:.1f}n {b:.5f}")
-    a, b = 0.9 - xk[k - 1] / 2, 0.9 - xk[k] / 2
-    pn.append(f"{t:.1f}n {a:.5f} {t + 0.1:.1f}n {b:.5f}")
-L.append("vinp_source vinp_s 0 pwl(" + " ".join(pp) + ")")
-L.append("vinn_source vinn_s 0 pwl(" + " ".join(pn) + ")")
-L.append("rinp vinp_s vinp 50")
-L.append("rinn vinn_s vinn 50")
-L.append("")
-L.append("* flash under test")
-L.append("xf vinp vinn vrefp vrefn vcm ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2db strobe range_q range_qb")
-L.append("+ q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 vdd 0 flash")
-L.append("")
-L.append("* encoder by cosimulation, registering on the rise of CLK")
-L.append("vreset reset_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})")
-L.append("aencoder_in [clk reset_s range_q q6 q5 q4 q3 q2 q1] [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] encoder_in")
-L.append("aencoder [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_flag d_code2 d_code1 d_code0] encoder")
-L.append("aencoder_out [d_flag d_code2 d_code1 d_code0] [flag code2 code1 code0] encoder_out")
-L.append(".model encoder_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p)")
-L.append('.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder.vvp"]')
-L.append(".model encoder_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)")
-L.append("")
-L.append("* decode and bridge load")
-for j in range(1, 7):
-    L.append(f"cload_q{j} q{j} 0 30f")
-    L.append(f"cload_qb{j} qb{j} 0 30f")
-L.append("")
-L.append("* offset search on six spare latches")
-L.append("* Each spare latch input is held by a binary search on an integrator. The step of window k is")
-L.append("* 16 mV / 2^(k-1) for k = 1 to 11, window 12 adds 1 mV for the decision-time strobe.")
-step, fix = ["0 0"], ["0 0"]
-for k in range(1, 13):
-    a = tk(k) + 6
-    if k <= 11:
-        h = 16e-3 / 2 ** (k - 1) * 1e-9 / 10e-9
-        step.append(f"{a:.1f}n 0 {a + 0.1:.1f}n {h:.6g} {a + 10:.1f}n {h:.6g} {a + 10.1:.1f}n 0")
-    else:
-        h = 1e-3 * 1e-9 / 10e-9
-        fix.append(f"{a:.1f}n 0 {a + 0.1:.1f}n {h:.6g} {a + 10:.1f}n {h:.6g} {a + 10.1:.1f}n 0")
-L.append("vstep step 0 pwl(" + " ".join(step) + ")")
-L.append("vfix fix 0 pwl(" + " ".join(fix) + ")")
-for j in range(1, 7):
-    L.append(f"bacc{j} 0 acc{j} i = v(step) * (v(sq{j}) > v(sqb{j}) ? -1 : 1) + v(fix)")
-    L.append(f"cacc{j} acc{j} 0 1n")
-    L.append(f"racc{j} acc{j} 0 1e15")
-    L.append(f"bsp{j} sp{j}_s 0 v = 0.65 + v(acc{j}) / 2")
-    L.append(f"bsn{j} sn{j}_s 0 v = 0.65 - v(acc{j}) / 2")
-    L.append(f"rsp{j} sp{j}_s sp{j} 10k")
-    L.append(f"rsn{j} sn{j}_s sn{j} 10k")
-    L.append(f"csp{j} sp{j} 0 0.45p")
-    L.append(f"csn{j} sn{j} 0 0.45p")
-    L.append(f"xs{j} sp{j} sn{j} strobe sq{j} sqb{j} vdd 0 strongarm")
-    L.append(f"cload_sq{j} sq{j} 0 30f")
-    L.append(f"cload_sqb{j} sqb{j} 0 30f")
-L.append("")
-tstop = tk(NCONV - 1) + 5
-L.append(f".tran 1n {tstop:.1f}n 0 5n")
-L.append("")
-L.append(".control")
-L.append("save v(strobe) v(ph2d) v(vinp) v(vinn) " + " ".join(f"v(xf.gp{j}) v(xf.gn{j}) v(acc{j}) v(sq{j})" for j in range(1, 7)))
-L.append("run")
-L.append("rusage time")
-L.append("let failures = 0")
-L.append("")
+def inputs():
+    """Differential input of each conversion: 1 Vpp thresholds in 1 to 6, 2 Vpp thresholds in 7 to 12."""
+    values = [0.0] * CONVERSIONS
+    for index in range(6):
+        values[1 + index] = THRESHOLDS[1][index]
+        values[7 + index] = THRESHOLDS[2][index]
+    return values
 
 
-def meas(name, spec):
-    L.append(f"let {name} = 1e30")
-    L.append(f"meas tran {name} {spec}")
-    L.append(f"if {name} > 1e29")
-    L.append("  let failures = failures + 1")
-    L.append("end")
+def header():
+    return [
+        "* Flash threshold bench",
+        "* Written by scripts/flash_bench.py; edit that script, not this deck.",
+        "",
+        ".include ../spice/flash.spice",
+        "",
+        ".options reltol=1e-3",
+        "",
+    ]
 
 
-L.append("* find the strobe and the latch inputs just before it")
-for k in range(NCONV):
-    meas(f"ts{k}", f"when v(strobe)=0.18 rise=1 td={tk(k) - 5:.1f}n")
-for k in list(range(1, 13)):
-    meas(f"xp{k}", f"find v(vinp) at=ts{k}")
-    meas(f"xn{k}", f"find v(vinn) at=ts{k}")
-    for j in range(1, 7):
-        meas(f"gp{j}_{k}", f"find v(xf.gp{j}) at=ts{k}")
-        meas(f"gn{j}_{k}", f"find v(xf.gn{j}) at=ts{k}")
-L.append("")
-L.append("* read the spare latch offsets after eleven steps")
-for j in range(1, 7):
-    meas(f"os{j}", f"find v(acc{j}) at=ts12")
-L.append("")
-L.append("* time the spare latch decisions with 1 mV at the latch")
-meas("tstb", f"when v(strobe)=0.9 rise=1 td={tk(13) - 5:.1f}n")
-meas("tph2d", f"when v(ph2d)=0.9 rise=1 td={tk(13) - 1:.1f}n")
-for j in range(1, 7):
-    meas(f"tq{j}", f"when v(sq{j})=0.9 rise=1 td={tk(13) - 1:.1f}n")
-L.append("")
-L.append("* thresholds, gains and errors")
-L.append("let err1max = 0")
-L.append("let err2max = 0")
-L.append("let tdmax = 0")
-for r, base, noms in ((1, 0, nom1), (2, 6, nom2)):
-    for j in range(1, 7):
-        ka = base + max(1, j - 1)
-        kb = base + min(6, j + 1)
-        k = base + j
-        L.append(f"let dpos = gp{j}_{k} - gn{j}_{k}")
-        L.append(f"let slope = ((gp{j}_{kb} - gn{j}_{kb}) - (gp{j}_{ka} - gn{j}_{ka})) / ((xp{kb} - xn{kb}) - (xp{ka} - xn{ka}))")
-        L.append(f"let gainp = (gp{j}_{kb} - gp{j}_{ka}) / (xp{kb} - xp{ka})")
-        L.append(f"let gainn = (gn{j}_{kb} - gn{j}_{ka}) / (xn{kb} - xn{ka})")
-        L.append(f"let thr = (xp{k} - xn{k}) + (os{j} - dpos) / slope")
-        L.append(f"let err = 1000 * (thr - ({noms[j - 1]}))")
-        L.append(f"let aerr = abs(err)")
-        L.append(f"if aerr > err{r}max")
-        L.append(f"  let err{r}max = aerr")
-        L.append("end")
-        L.append(f"echo \"gain_g{j}p_{r}vpp = $&gainp\"")
-        L.append(f"echo \"gain_g{j}n_{r}vpp = $&gainn\"")
-        L.append(f"echo \"threshold{j}_error_{r}vpp_mv = $&err\"")
-for j in range(1, 7):
-    L.append(f"let osmv = 1000 * os{j}")
-    L.append(f"echo \"latch{j}_offset_mv = $&osmv\"")
-    L.append(f"let td = 1e9 * (tq{j} - tstb)")
-    L.append("if td > tdmax")
-    L.append("  let tdmax = td")
-    L.append("end")
-L.append("let ph2dns = 1e9 * (tph2d - tstb)")
-L.append("if failures > 0")
-L.append("  echo \"Error: $&failures measurements of the flash bench found nothing\"")
-L.append("else")
-L.append("  echo \"error_1vpp_mv = $&err1max\"")
-L.append("  echo \"error_2vpp_mv = $&err2max\"")
-L.append("  echo \"decision_max_ns = $&tdmax\"")
-L.append("  echo \"ph2d_rise_ns = $&ph2dns\"")
-L.append("end")
-L.append(".endc")
-L.append("")
-L.append(".end")
-deck = "\n".join(L) + "\n"
-with open(sys.argv[1] if len(sys.argv) > 1 else "benches/flash.sp", "w") as stream:
-    stream.write(deck)
-print(f"wrote {len(L)} lines")
+def supplies():
+    return [
+        "* supply",
+        "vsupply vsup 0 {vdd}",
+        "rsupply vsup vdd 0.2",
+        "",
+        "* references through their bond wires",
+        "vrefp_source vrefp_s 0 1.15",
+        "rrefp vrefp_s vrefp 10",
+        "vrefn_source vrefn_s 0 0.65",
+        "rrefn vrefn_s vrefn 10",
+        "vcm_source vcm_s 0 0.9",
+        "rvcm vcm_s vcm 10",
+        "",
+    ]
+
+
+def clock():
+    change = strobe_time(6) - 10
+    return [
+        "* clock and range, 2 Vpp from the seventh conversion",
+        "vclock clk_s 0 pulse(0 {vdd} 5n 100p 100p 24.9n 50n)",
+        "rclock clk_s clk 50",
+        f"vrange range_s 0 pwl(0 0 {change:.1f}n 0 {change + 0.1:.1f}n {{vdd}})",
+        "rrange range_s range 1k",
+        "xclk clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb",
+        "+ ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen",
+        "",
+    ]
+
+
+def input_sources():
+    """Each side steps in the middle of ph2, half the differential input on either side of the common mode."""
+    values = inputs()
+    positive, negative = ["0 0.9"], ["0 0.9"]
+    for conversion in range(1, CONVERSIONS):
+        step = strobe_time(conversion - 1) + 20
+        before, after = values[conversion - 1] / 2, values[conversion] / 2
+        positive.append(f"{step:.1f}n {COMMON_MODE + before:.5f} {step + 0.1:.1f}n {COMMON_MODE + after:.5f}")
+        negative.append(f"{step:.1f}n {COMMON_MODE - before:.5f} {step + 0.1:.1f}n {COMMON_MODE - after:.5f}")
+    return [
+        "* input at each nominal threshold in turn, changed in the middle of ph2",
+        "vinp_source vinp_s 0 pwl(" + " ".join(positive) + ")",
+        "vinn_source vinn_s 0 pwl(" + " ".join(negative) + ")",
+        "rinp vinp_s vinp 50",
+        "rinn vinn_s vinn 50",
+        "",
+    ]
+
+
+def flash():
+    lines = [
+        "* flash under test",
+        "xf vinp vinn vrefp vrefn vcm ph1 ph1b ph1r1 ph1r1b ph1r2 ph1r2b ph2d ph2db strobe range_q range_qb",
+        "+ q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 vdd 0 flash",
+        "",
+        "* encoder by cosimulation, registering on the rise of CLK",
+        "vreset reset_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})",
+        "aencoder_in [clk reset_s range_q q6 q5 q4 q3 q2 q1] [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1]"
+        " encoder_in",
+        "aencoder [d_clk d_reset d_range d_t6 d_t5 d_t4 d_t3 d_t2 d_t1] [d_flag d_code2 d_code1 d_code0] encoder",
+        "aencoder_out [d_flag d_code2 d_code1 d_code0] [flag code2 code1 code0] encoder_out",
+        ".model encoder_in adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=50p fall_delay=50p)",
+        '.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder.vvp"]',
+        ".model encoder_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+        "",
+        "* decode and bridge load",
+    ]
+    for latch in LATCHES:
+        lines += [f"cload_q{latch} q{latch} 0 30f", f"cload_qb{latch} qb{latch} 0 30f"]
+    return lines + [""]
+
+
+def current_pulse(start, height):
+    return f"{start:.1f}n 0 {start + 0.1:.1f}n {height:.6g} {start + WINDOW_NS:.1f}n {height:.6g} {start + WINDOW_NS + 0.1:.1f}n 0"
+
+
+def spare_latches():
+    """Search sources, then six spare latches whose inputs an integrator moves by halving steps."""
+    search, timing = ["0 0"], ["0 0"]
+    for window in range(1, SEARCH_WINDOWS + 2):
+        start = strobe_time(window) + 6
+        if window <= SEARCH_WINDOWS:
+            step = SEARCH_STEP / 2 ** (window - 1)
+            search.append(current_pulse(start, step * INTEGRATOR_FARAD / (WINDOW_NS * 1e-9)))
+        else:
+            timing.append(current_pulse(start, TIMING_STEP * INTEGRATOR_FARAD / (WINDOW_NS * 1e-9)))
+    lines = [
+        "* offset search on six spare latches",
+        "* Each spare latch input is held by a binary search on an integrator. The step of window k is",
+        "* 16 mV / 2^(k-1) for k = 1 to 11, window 12 adds 1 mV for the decision-time strobe.",
+        "vstep step 0 pwl(" + " ".join(search) + ")",
+        "vfix fix 0 pwl(" + " ".join(timing) + ")",
+    ]
+    for latch in LATCHES:
+        lines += [
+            f"bacc{latch} 0 acc{latch} i = v(step) * (v(sq{latch}) > v(sqb{latch}) ? -1 : 1) + v(fix)",
+            f"cacc{latch} acc{latch} 0 1n",
+            f"racc{latch} acc{latch} 0 1e15",
+            f"bsp{latch} sp{latch}_s 0 v = 0.65 + v(acc{latch}) / 2",
+            f"bsn{latch} sn{latch}_s 0 v = 0.65 - v(acc{latch}) / 2",
+            f"rsp{latch} sp{latch}_s sp{latch} 10k",
+            f"rsn{latch} sn{latch}_s sn{latch} 10k",
+            f"csp{latch} sp{latch} 0 0.45p",
+            f"csn{latch} sn{latch} 0 0.45p",
+            f"xs{latch} sp{latch} sn{latch} strobe sq{latch} sqb{latch} vdd 0 strongarm",
+            f"cload_sq{latch} sq{latch} 0 30f",
+            f"cload_sqb{latch} sqb{latch} 0 30f",
+        ]
+    return lines + [""]
+
+
+def measure(name, specification):
+    """A meas that counts a failure, since a failed meas would keep an older value."""
+    return [f"let {name} = 1e30", f"meas tran {name} {specification}",
+            f"if {name} > 1e29", "  let failures = failures + 1", "end"]
+
+
+def analysis():
+    stop = strobe_time(CONVERSIONS - 1) + 5
+    saved = " ".join(f"v(xf.gp{latch}) v(xf.gn{latch}) v(acc{latch}) v(sq{latch})" for latch in LATCHES)
+    return [
+        f".tran 1n {stop:.1f}n 0 5n",
+        "",
+        ".control",
+        "save v(strobe) v(ph2d) v(vinp) v(vinn) " + saved,
+        "run",
+        "rusage time",
+        "let failures = 0",
+        "",
+    ]
+
+
+def samples():
+    """Strobe times, then the input and every generator output at each strobe."""
+    lines = ["* find the strobe and the latch inputs just before it"]
+    for conversion in range(CONVERSIONS):
+        lines += measure(f"ts{conversion}", f"when v(strobe)=0.18 rise=1 td={strobe_time(conversion) - 5:.1f}n")
+    for conversion in range(1, 13):
+        lines += measure(f"xp{conversion}", f"find v(vinp) at=ts{conversion}")
+        lines += measure(f"xn{conversion}", f"find v(vinn) at=ts{conversion}")
+        for latch in LATCHES:
+            lines += measure(f"gp{latch}_{conversion}", f"find v(xf.gp{latch}) at=ts{conversion}")
+            lines += measure(f"gn{latch}_{conversion}", f"find v(xf.gn{latch}) at=ts{conversion}")
+    lines += ["", "* read the spare latch offsets after eleven steps"]
+    for latch in LATCHES:
+        lines += measure(f"os{latch}", "find v(acc%d) at=ts12" % latch)
+    lines += ["", "* time the spare latch decisions with 1 mV at the latch"]
+    lines += measure("tstb", f"when v(strobe)=0.9 rise=1 td={strobe_time(13) - 5:.1f}n")
+    lines += measure("tph2d", f"when v(ph2d)=0.9 rise=1 td={strobe_time(13) - 1:.1f}n")
+    for latch in LATCHES:
+        lines += measure(f"tq{latch}", f"when v(sq{latch})=0.9 rise=1 td={strobe_time(13) - 1:.1f}n")
+    return lines + [""]
+
+
+def threshold(latch, range_number):
+    """Threshold error of one latch from the conversions at its own and its neighbours' thresholds.
+
+    The generator slope comes from the neighbouring conversions, or from the latch's own one at the ends.
+    """
+    base = 6 * (range_number - 1)
+    own = base + latch
+    lower = base + max(1, latch - 1)
+    upper = base + min(6, latch + 1)
+    nominal = THRESHOLDS[range_number][latch - 1]
+    return [
+        f"let dpos = gp{latch}_{own} - gn{latch}_{own}",
+        f"let slope = ((gp{latch}_{upper} - gn{latch}_{upper}) - (gp{latch}_{lower} - gn{latch}_{lower}))"
+        f" / ((xp{upper} - xn{upper}) - (xp{lower} - xn{lower}))",
+        f"let gainp = (gp{latch}_{upper} - gp{latch}_{lower}) / (xp{upper} - xp{lower})",
+        f"let gainn = (gn{latch}_{upper} - gn{latch}_{lower}) / (xn{upper} - xn{lower})",
+        f"let thr = (xp{own} - xn{own}) + (os{latch} - dpos) / slope",
+        f"let err = 1000 * (thr - ({nominal}))",
+        "let aerr = abs(err)",
+        f"if aerr > err{range_number}max",
+        f"  let err{range_number}max = aerr",
+        "end",
+        f'echo "gain_g{latch}p_{range_number}vpp = $&gainp"',
+        f'echo "gain_g{latch}n_{range_number}vpp = $&gainn"',
+        f'echo "threshold{latch}_error_{range_number}vpp_mv = $&err"',
+    ]
+
+
+def figures():
+    lines = ["* thresholds, gains and errors", "let err1max = 0", "let err2max = 0", "let tdmax = 0"]
+    for range_number in (1, 2):
+        for latch in LATCHES:
+            lines += threshold(latch, range_number)
+    for latch in LATCHES:
+        lines += [f"let osmv = 1000 * os{latch}", f'echo "latch{latch}_offset_mv = $&osmv"',
+                  f"let td = 1e9 * (tq{latch} - tstb)", "if td > tdmax", "  let tdmax = td", "end"]
+    return lines + [
+        "let ph2dns = 1e9 * (tph2d - tstb)",
+        "if failures > 0",
+        '  echo "Error: $&failures measurements of the flash bench found nothing"',
+        "else",
+        '  echo "error_1vpp_mv = $&err1max"',
+        '  echo "error_2vpp_mv = $&err2max"',
+        '  echo "decision_max_ns = $&tdmax"',
+        '  echo "ph2d_rise_ns = $&ph2dns"',
+        "end",
+        ".endc",
+        "",
+        ".end",
+    ]
+
+
+def deck():
+    parts = [header(), supplies(), clock(), input_sources(), flash(), spare_latches(), analysis(), samples(), figures()]
+    return [line for part in parts for line in part]
+
+
+def main():
+    target = sys.argv[1] if len(sys.argv) > 1 else "benches/flash.sp"
+    lines = deck()
+    with open(target, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    print(f"wrote {len(lines)} lines to {target}")
+
+
+if __name__ == "__main__":
+    main()

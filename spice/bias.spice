@@ -18,14 +18,14 @@ XM9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps
 
 * Set the NMOS sink gate
 XM10 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ 20 uA
-XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=7.7 ad=2.233 as=2.233 pd=15.98 ps=15.98   $ 1/7.3 of one sink half, centers the output CM on vcm
+XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=5.48 ad=1.589 as=1.589 pd=11.54 ps=11.54   $ 1/10.1 of one sink half, centers the output CM on vcm
 
 * Set the NMOS cascode gate
 XM12 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 10 uA
-XM13 vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18   $ weak diode puts the sink drains about 0.12 V above saturation
+XM13 vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ weak diode holds the sink drains 0.09 to 0.13 V above saturation
 
 * Set the PMOS cascode gate
-XM14 vcp vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA
+XM14 vcp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=2.74 ad=0.7946 as=0.7946 pd=6.06 ps=6.06   $ 10 uA
 XM15 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78   $ weak diode gives the PMOS sources 0.21 V at ss_cold
 
 * Set the summing-node level

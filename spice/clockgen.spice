@@ -15,10 +15,10 @@ xnor1p1 n1s ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.
 xnor1p2 n1 p2late n1s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack
 
 * early phase 1 and strobe
-xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ph1e output stage
-xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
-xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 ps fall into two reset gates and the wire
-xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balanced edges
+xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the ph1e output stage
+xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast rise, since ph1e falls on it
+xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sharp fall into the strobe gate, the reset delay and the wire
+xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rise only ends ph2, so smaller than balanced
 
 * strobe: rises as ph1e falls, falls once ph2e has fallen, so the DAC holds while the next stage samples
 xstrn1 strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall at the start of ph1

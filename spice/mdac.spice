@@ -18,4 +18,8 @@ xswitches q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b
 * amplifier, inverting from xp to outp
 xota xn xp outp outn vcm vbp vcp vcn vbn ph1 ph1b ph2 ph2b vdd vss ota
 
+* estimate the output routes to Cf and the next stage
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+
 .ends mdac

@@ -2,9 +2,21 @@
 .subckt mdac_switches q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b ph1r2 ph1r2b
 + b1p b2p b3p b4p b1n b2n b3n b4n xp xn outp outn vrefp vrefn vcm vcmi vdd vss
 
+* Open the summing-node reset with the flash decision
+* The flash decides on the strobe, about 0.1 ns after ph1e falls, while the summing-node RC makes the
+* MDAC sample lead the switch opening by 0.4 to 0.5 ns, so the reset opens on ph1e delayed by about 0.4 ns.
+xdelay1n ph1e_d1 ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the rise is timed
+xdelay1p ph1e_d1 ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.8 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+xdelay2n ph1e_d2 ph1e_d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the third stage
+xdelay2p ph1e_d2 ph1e_d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+xdelay3n ph1e_d3 ph1e_d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the reset driver
+xdelay3p ph1e_d3 ph1e_d2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast rise, since ph1r falls on it
+xdelay4n ph1r ph1e_d3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sharp fall into the two 48 um reset gates
+xdelay4p ph1r ph1e_d3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ rise starts the reset, not timed
+
 * Reset the summing nodes
-xresetp xp ph1e vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 91 ohm at ss, standard vt for low leakage in ph2
-xresetn xn ph1e vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xresetp
+xresetp xp ph1r vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 ohm at ss against 6 pF keeps the MDAC sample near ph1e, standard vt for low leakage in ph2
+xresetn xn ph1r vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=48 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same as xresetp
 
 * Short the outputs to reset Cf
 xshortn outp ph1 outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ with the PMOS 605 ohm at ss

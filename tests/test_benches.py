@@ -16,7 +16,7 @@ def conversion(vin, code, residue, range_used=0, flag=None, number=0):
 
 def test_search_finds_the_lowest_passing_code(monkeypatch):
     print("errors falling with the code, limit 4 mV less a 1 mV guard band")
-    monkeypatch.setattr(trim, "GUARD_BAND_MV", {"tt": (1.0,) * 8})
+    monkeypatch.setattr(trim, "GUARD_BAND_MV", (1.0,) * 8)
     errors = {0: 30.0, 1: 12.0, 2: 5.0, 3: 2.9, 4: 2.0, 5: 1.5, 6: 1.2, 7: 1.1}
     asked = []
 
@@ -26,7 +26,7 @@ def test_search_finds_the_lowest_passing_code(monkeypatch):
 
     monkeypatch.setattr(trim, "residue_errors", fake)
     monkeypatch.setattr(stage, "header", lambda path, temp=None, vdd=None: "")
-    code, tried = trim.search("folder", "header", "netlist", "tt")
+    code, tried = trim.search("folder", "header", "netlist")
     assert code == 3
     assert len(asked) <= 4
     assert tried[3] == pytest.approx(2.9)
@@ -34,32 +34,33 @@ def test_search_finds_the_lowest_passing_code(monkeypatch):
 
 def test_search_takes_the_worse_range_in_both_orders(monkeypatch):
     print("one range fails at code 3 while the other passes, either way round")
-    monkeypatch.setattr(trim, "GUARD_BAND_MV", {"tt": (1.0,) * 8})
+    monkeypatch.setattr(trim, "GUARD_BAND_MV", (1.0,) * 8)
     for first, second in ((3.5, 1.0), (1.0, 3.5)):
         def fake(folder, header_text, netlist, code, vdd, name, first=first, second=second):
             return ({0: first, 1: second} if code == 3 else {0: 0.5, 1: 0.5} if code > 3 else {0: 9.0, 1: 9.0}), 1e-3
 
         monkeypatch.setattr(trim, "residue_errors", fake)
         monkeypatch.setattr(stage, "header", lambda path, temp=None, vdd=None: "")
-        assert trim.search("folder", "header", "netlist", "tt")[0] == 4
+        assert trim.search("folder", "header", "netlist")[0] == 4
 
 
 def test_search_uses_each_code_own_guard_band(monkeypatch):
     print("code 2 meets 4 mV less its own 2.5 mV band only if the band is per code")
-    monkeypatch.setattr(trim, "GUARD_BAND_MV", {"tt": (3.0, 3.0, 2.5, 0.5, 0.5, 0.5, 0.5, 0.5)})
+    monkeypatch.setattr(trim, "GUARD_BAND_MV", (3.0, 3.0, 2.5, 0.5, 0.5, 0.5, 0.5, 0.5))
     errors = {0: 9.0, 1: 6.0, 2: 1.2, 3: 1.4, 4: 1.3, 5: 1.3, 6: 1.3, 7: 1.3}
     monkeypatch.setattr(trim, "residue_errors", lambda *args: ({0: errors[args[3]], 1: 0.1}, 1e-3))
     monkeypatch.setattr(stage, "header", lambda path, temp=None, vdd=None: "")
-    assert trim.search("folder", "header", "netlist", "tt")[0] == 2
-    monkeypatch.setattr(trim, "GUARD_BAND_MV", {"tt": (3.0, 3.0, 3.0, 0.5, 0.5, 0.5, 0.5, 0.5)})
-    assert trim.search("folder", "header", "netlist", "tt")[0] == 3
+    assert trim.search("folder", "header", "netlist")[0] == 2
+    monkeypatch.setattr(trim, "GUARD_BAND_MV", (3.0, 3.0, 3.0, 0.5, 0.5, 0.5, 0.5, 0.5))
+    assert trim.search("folder", "header", "netlist")[0] == 3
 
 
-def test_search_fails_without_guard_bands_for_the_process(monkeypatch):
-    print("a process with no characterised guard bands")
-    monkeypatch.setattr(trim, "GUARD_BAND_MV", {"tt": (1.0,) * 8})
-    with pytest.raises(stage.SimulationError):
-        trim.search("folder", "header", "netlist", "nokit")
+def test_search_fails_on_a_garbled_guard_band_table(monkeypatch):
+    print("a table of seven bands, and one with a negative band")
+    for table in ((1.0,) * 7, (1.0,) * 7 + (-0.5,)):
+        monkeypatch.setattr(trim, "GUARD_BAND_MV", table)
+        with pytest.raises(stage.SimulationError):
+            trim.search("folder", "header", "netlist")
 
 
 def test_residue_errors_pick_the_worst_of_each_range(monkeypatch):

@@ -192,11 +192,20 @@ def test_ramp_command_prints_figures(tmp_path, capsys):
     print("the ramp command on a clean record")
     vins = np.concatenate([[-0.485, -0.485], ramp_values(14, 0.5), ramp_values(14, 1.0)])
     ranges = [0, 0] + [0] * 14 + [1] * 14
-    write(tmp_path / "ramp.txt", record(vins, ranges))
+    table = record(vins, ranges)
+
+    # Tilt the input by 5 mV/ns around each sample, crossing its held level 0.3 ns early
+    first = measure.crossings(table["time"], table["ph1e"], VDD / 2, "fall")[0]
+    offset = np.mod(table["time"] - first + PERIOD / 2, PERIOD) - PERIOD / 2
+    tilt = np.where(abs(offset) < 5e-9, 5e6 * (offset + 0.3e-9), 0.0)
+    table["vinp"], table["vinn"] = table["vinp"] + tilt / 2, table["vinn"] - tilt / 2
+    write(tmp_path / "ramp.txt", table)
     assert ramp.main([str(tmp_path), "--vdd", "1.8"]) == 0
     printed = capsys.readouterr().out
     assert "failures = 0" in printed
     assert "codes_seen_2vpp = 7" in printed
+    assert "aperture_delay_ns = -0.300" in printed
+    assert "residue_error_1vpp_mv = 0.000" in printed
 
 
 def test_sfdr_of_known_tone_and_spur():
@@ -211,3 +220,57 @@ def test_sfdr_of_known_tone_and_spur():
         measure.sfdr_db(tone[:4], 1)
     with pytest.raises(MeasureError):
         measure.sfdr_db(tone, 40)
+
+
+def moving_input(slope, lead, ranges, static=0.0):
+    """A ramp input and conversions whose residues hold the input lead seconds before each sampling instant."""
+    time = np.arange(0, 6 * PERIOD, STEP / 4)
+    vin = -0.2 + slope * time
+    table = {"time": time, "vinp": 0.9 + vin / 2, "vinn": 0.9 - vin / 2}
+    records = []
+    for number, used in enumerate(ranges):
+        sample = 30e-9 + PERIOD * number
+        held = -0.2 + slope * (sample - lead)
+        code = int(np.sum(held > THRESHOLDS[used]))
+        residue = measure.GAIN[used] * held - (code - 3) * measure.VREF + static
+        records.append(measure.Conversion(sample, held, used, code, code, used, residue, sample + 25e-9))
+    return table, records
+
+
+def test_aperture_delay_of_a_known_lead():
+    print("residues that hold the input 0.5 ns before the fall of ph1e, rising and falling, both ranges")
+    for slope in (2.4e6, -2.4e6):
+        table, records = moving_input(slope, 0.5e-9, [0, 1, 0, 1])
+        assert measure.aperture_delay(table, records) == pytest.approx(-0.5e-9, abs=0.01e-9)
+    table, records = moving_input(5e6, -0.2e-9, [1, 1, 1])
+    assert measure.aperture_delay(table, records) == pytest.approx(0.2e-9, abs=0.01e-9)
+
+
+def test_aperture_delay_sees_a_static_error_with_the_slope_sign():
+    print("a 0.5 mV static residue error in the 2 Vpp range moves the instant by +0.1 ns rising, -0.1 ns falling")
+    rising = measure.aperture_delay(*moving_input(2.5e6, 0.0, [1, 1], static=0.5e-3))
+    falling = measure.aperture_delay(*moving_input(-2.5e6, 0.0, [1, 1], static=0.5e-3))
+    assert rising == pytest.approx(0.1e-9, abs=0.01e-9)
+    assert falling == pytest.approx(-0.1e-9, abs=0.01e-9)
+
+
+def test_aperture_delay_of_a_held_input_is_undecided():
+    print("an input held flat around every sample gives no aperture delay")
+    table, records = moving_input(0.0, 0.0, [0, 1])
+    with pytest.raises(MeasureError):
+        measure.aperture_delay(table, records)
+    table, records = moving_input(2.4e6, 0.0, [0])
+    table["time"] = table["time"][:100]
+    with pytest.raises(MeasureError):
+        measure.aperture_delay({name: values[:100] for name, values in table.items()}, records)
+
+
+def test_conversions_read_the_input_after_the_aperture():
+    print("the input read 1 ns before each sample on a ramp of 10 mV/ns")
+    vins = [0.1, 0.2]
+    table = record(vins, [1, 1])
+    table["vinp"] = table["vinp"] + 0.5 * 1e7 * (table["time"] - 30e-9)
+    table["vinn"] = table["vinn"] - 0.5 * 1e7 * (table["time"] - 30e-9)
+    plain = measure.conversions(table, VDD)
+    early = measure.conversions(table, VDD, aperture=-1e-9)
+    assert plain[0].vin - early[0].vin == pytest.approx(0.01, abs=1e-4)
