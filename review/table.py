@@ -22,11 +22,20 @@ class Check:
     limit: object
     reason: str
 
+    @property
+    def key(self):
+        return f"{self.bench}.{self.figure}"
+
+    @property
+    def benches(self):
+        extra = [] if isinstance(self.limit, (int, float)) else [name.split(".")[0] for name in self.limit]
+        return "+".join(dict.fromkeys([self.bench] + extra))
+
     def bound(self, figures):
-        """The limit, or for a limit given as figure names, their sum from the same crossing."""
+        """The limit, or for a limit given as figures (bench.name), their sum from the same crossing."""
         if isinstance(self.limit, (int, float)):
             return float(self.limit)
-        return sum(figures[name] for name in self.limit)
+        return sum(single(figures, name) for name in self.limit)
 
     def limit_text(self):
         if isinstance(self.limit, (int, float)):
@@ -40,7 +49,7 @@ CHECKS = [
     Check("clock", "clock", "nonoverlap_21_ns", ">=", 0.3, "ph2 to ph1 non-overlap"),
     Check("clock", "clock", "strobe_after_ph2e_ns", ">", 0.0, "DAC held until the next stage has sampled"),
     Check("clock", "clock", "ph2d_after_strobe_ns", ">", 0.0, "generator reset takes the latch kick"),
-    Check("clock", "clock+flash", "ph1_fall_ns", ">=", ("strobe_ns", "decision_max_ns"),
+    Check("clock", "clock", "ph1_fall_ns", ">=", ("clock.strobe_ns", "flash.decision_max_ns"),
           "bootstraps open after the latest decision"),
     Check("switches", "switches", "ron_sample_max", "<=", 50, "sampling path, ohm"),
     Check("switches", "switches", "ron_sample_var", "<=", 10, "sampling path over the input range, ohm"),
@@ -50,7 +59,8 @@ CHECKS = [
     Check("switches", "switches", "ron_dac_vcm", "<=", 200, "DAC switch, ohm"),
     Check("flash", "flash", "error_1vpp_mv", "<=", 40, "threshold_1vpp row"),
     Check("flash", "flash", "error_2vpp_mv", "<=", 60, "threshold_2vpp row"),
-    Check("flash", "flash", "decision_max_ns", "<", ("ph2d_rise_ns",), "generators keep the input until the latest decision"),
+    Check("flash", "flash", "decision_max_ns", "<", ("flash.ph2d_rise_ns",),
+          "generators keep the input until the latest decision"),
     Check("ac", "ac", "pm_1vpp_deg", ">=", 60, "phase_margin_1vpp row"),
     Check("ac", "ac", "pm_2vpp_deg", ">=", 60, "phase_margin_2vpp row"),
     Check("ac", "ac", "cm_pm_deg", ">=", 60, "cm_phase_margin row"),
@@ -71,23 +81,37 @@ class TableError(Exception):
 
 
 def read_figures(path):
-    """Figures printed as name = number in one log; a name printed twice with two values fails."""
+    """Every value printed as name = number in one log, by name."""
     figures = {}
     for line in Path(path).read_text(errors="replace").split("\n"):
         match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match[1].lower(), float(match[2])
-        if name in figures and figures[name] != value:
-            raise TableError(f"{path}: {name} printed as {figures[name]:g} and {value:g}")
-        figures[name] = value
+        if match:
+            figures.setdefault(match[1].lower(), set()).add(float(match[2]))
     return figures
 
 
+def single(figures, name):
+    """The one value of a judged figure; a loop that printed it with two values fails."""
+    values = figures[name]
+    if len(values) > 1:
+        raise TableError(f"{name} was printed with {len(values)} values")
+    return next(iter(values))
+
+
+def first_error(paths):
+    """The first line of the logs that reports an error, shortened."""
+    for path in paths:
+        for line in Path(path).read_text(errors="replace").split("\n"):
+            if re.match(r"(?i)\s*error\b", line):
+                return line.strip()[:100]
+    return ""
+
+
 def crossing_figures(folder, crossing):
-    """Figures of every bench run at one crossing, by name, and the benches that left no log."""
-    figures, missing = {}, []
-    benches = sorted({part for check in CHECKS for part in check.bench.split("+")})
+    """Figures of every bench run at one crossing, as bench.name, its first error by bench, and the benches
+    that left no log."""
+    figures, errors, missing = {}, {}, []
+    benches = sorted({part for check in CHECKS for part in check.benches.split("+")})
     for bench in benches:
         logs = [Path(folder) / "spec" / bench / crossing / name for name in LOGS]
         found = [log for log in logs if log.is_file()]
@@ -95,8 +119,10 @@ def crossing_figures(folder, crossing):
             missing.append(bench)
             continue
         for log in found:
-            figures.update(read_figures(log))
-    return figures, missing
+            for name, values in read_figures(log).items():
+                figures.setdefault(f"{bench}.{name}", set()).update(values)
+        errors[bench] = first_error(found)
+    return figures, errors, missing
 
 
 def worst_device(folder, crossing):
@@ -115,28 +141,33 @@ def worst_device(folder, crossing):
 
 def judge(check, figures):
     """Value, limit and verdict of one check; a missing figure fails."""
-    needed = [check.figure] + ([] if isinstance(check.limit, (int, float)) else list(check.limit))
+    needed = [check.key] + ([] if isinstance(check.limit, (int, float)) else list(check.limit))
     absent = [name for name in needed if name not in figures]
     if absent:
         return None, None, f"no figure {', '.join(absent)}"
-    value, bound = figures[check.figure], check.bound(figures)
+    try:
+        value, bound = single(figures, check.key), check.bound(figures)
+    except TableError as error:
+        return None, None, f"no: {error}"
     return value, bound, "yes" if RELATIONS[check.relation](value, bound) else "no"
 
 
 def table(folder, crossings):
     rows, failed = [], 0
     for crossing in crossings:
-        figures, missing = crossing_figures(folder, crossing)
+        figures, errors, missing = crossing_figures(folder, crossing)
         for check in CHECKS:
             value, bound, works = judge(check, figures)
             note = check.reason
-            if check.bench == "stress" and value is not None:
+            if value is None:
+                note = errors.get(check.bench) or ("no log" if check.bench in missing else note)
+            elif check.bench == "stress":
                 note = worst_device(folder, crossing) or note
             if works != "yes":
                 failed += 1
             limit = check.limit_text() if bound is None or isinstance(check.limit, (int, float)) \
                 else f"{check.limit_text()} = {bound:.4g}"
-            rows.append([check.block, crossing, check.bench, check.figure,
+            rows.append([check.block, crossing, check.benches, check.figure,
                          "-" if value is None else f"{value:.4g}", limit, works, note])
         if missing:
             print(f"{crossing}: no log from {', '.join(missing)}", file=sys.stderr)
