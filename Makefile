@@ -10,7 +10,7 @@ all: cosim
 
 # Python packages of the measurement code and the plots
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib klayout
 
 # encoder for d_cosim
 cosim: build/cosim/encoder.vvp
@@ -34,7 +34,7 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # the stage converting a ramp in both ranges, with a plot of code and residue
-ramp: deps cosim
+ramp: deps cosim layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 	$(PYTHON) scripts/plot_ramp.py build/signoff/rimscale.sim.ramp/spec/ramp/$(CORNER)/ramp.txt doc/ramp_$(CORNER).png \
 	    --title "rimscale ramp, $(CORNER), schematic"
@@ -44,24 +44,24 @@ benches/flash.sp: scripts/flash_bench.py
 	$(PYTHON) scripts/flash_bench.py $@
 
 # review runs, printed and recorded in doc/design_review.rst
-review-switches: cosim
+review-switches: cosim layout
 	signoff sim $(CONFIG) switches --corner ss_cold,tt,ff_hot
 
-review-clock:
+review-clock: layout
 	signoff sim $(CONFIG) clock --corner ss_cold,tt,ff_hot
 
-review-alternating: cosim
+review-alternating: cosim layout
 	signoff sim $(CONFIG) alternating --corner ss_cold
 
-review-guardband: cosim
+review-guardband: cosim layout
 	signoff sim $(CONFIG) guardband --corner tt,ss_cold,ff_hot
 
-review-flash: cosim
+review-flash: cosim layout
 	signoff sim $(CONFIG) flash --corner ss_cold
 
 # whole sign-off
-signoff: cosim
-	signoff run $(CONFIG)
+signoff: cosim layout
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config ;; esac; done
 
 clean:
 	rm -rf build
@@ -73,7 +73,7 @@ review-cpu:
 .PHONY: review-stress review-crossings
 
 # largest gate-source, gate-drain and drain-source voltage of every transistor of the stage
-review-stress: cosim
+review-stress: cosim layout
 	-signoff sim $(CONFIG) stress --corner ff_hot,ss_cold -j 2 --out build/review/stress
 	$(PYTHON) -m rimscale.stress --report build/review/stress/spec/stress/ff_hot build/review/stress/spec/stress/ss_cold
 
@@ -81,7 +81,7 @@ review-stress: cosim
 CROSSINGS := ss_1v7_m40,ff_1v7_85,sf_1v7_m40,sf_1v9_85,fs_1v7_m40,fs_1v9_85,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := clock switches flash ac startup stress
 
-review-crossings: cosim
+review-crossings: cosim layout
 	-signoff sim review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/review/crossings
 	$(PYTHON) review/table.py build/review/crossings --crossings $(CROSSINGS)
 
@@ -95,11 +95,11 @@ layout-plots: build/gds/mdac_caps.gds
 .PHONY: review-mismatch review-skew
 
 # offset and gain error of the stage on ten mismatch samples, with their spread
-review-mismatch: cosim
+review-mismatch: cosim layout
 	-signoff sim $(CONFIG) mismatch --corner tt --samples 10 -j 2 --out build/review/mismatch
 	$(PYTHON) -m rimscale.mismatch --expect 10 --report build/review/mismatch/spec/mismatch/tt_sample_*
 
 # sampling instants of the MDAC and the flash, then fast tones through the whole stage
-review-skew: cosim
+review-skew: cosim layout
 	signoff sim $(CONFIG) skew --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) tones --corner ss_cold

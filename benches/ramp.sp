@@ -11,10 +11,12 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm ibias trim2 trim1 trim0 range clk vresp vre
 .param trim_bit2=1 trim_bit1=0 trim_bit0=0
 
 * differential ramp, 1 Vpp range up, 2 Vpp range down, then three more range changes
-vinp_source vinp_s 0 pwl(0 0.6575 80n 0.6575 480n 1.1425 530n 1.385 930n 0.415 980n 0.75 1030n 0.8
-+ 1080n 0.95 1130n 1.05 1180n 1.1 1230n 1.0 1270n 1.0)
-vinn_source vinn_s 0 pwl(0 1.1425 80n 1.1425 480n 0.6575 530n 0.415 930n 1.385 980n 1.05 1030n 1.0
-+ 1080n 0.85 1130n 0.75 1180n 0.7 1230n 0.8 1270n 0.8)
+* The corners of the input lie 10 ns after a sampling instant, so that the input moves at one slope
+* around every sample and the aperture delay alone relates the residue to the input.
+vinp_source vinp_s 0 pwl(0 0.6575 90n 0.6575 490n 1.1425 540n 1.385 940n 0.415 990n 0.75 1040n 0.8
++ 1090n 0.95 1140n 1.05 1190n 1.1 1240n 1.0 1280n 1.0)
+vinn_source vinn_s 0 pwl(0 1.1425 90n 1.1425 490n 0.6575 540n 0.415 940n 1.385 990n 1.05 1040n 1.0
++ 1090n 0.85 1140n 0.75 1190n 0.7 1240n 0.8 1280n 0.8)
 
 * range: to 2 Vpp inside ph1, back inside ph2, to 2 Vpp inside ph2, back inside ph1
 vrange_source range_s 0 pwl(0 0 468n 0 468.2n {vdd} 942n {vdd} 942.2n 0 1042n 0 1042.2n {vdd} 1168n {vdd} 1168.2n 0)

@@ -177,3 +177,34 @@ strip runs over the active columns only, and the met2 band lies only under the g
 four end-column dummies with floating bottom plates, which LVS reported as extra nets, so the band is now
 tied to the grounded met3 at the array edges too. Without the rings between active sub-units C1 came out
 75 aF below Cf (72 ppm); with them every capacitor extracts to the same value.
+
+Common-mode loop too slow after the sink change
+-----------------------------------------------
+
+With the 3 um sinks the common-mode half of the sink carried a gate of about 0.7 pF on each side, and
+the CMFB sense capacitors (20 fF) moved the control node by only about 3% of the output common-mode
+error. The common-mode crossover fell to about 10 MHz, the output common mode wandered between 0.6
+and 1.5 V over the first conversions, and the first judged conversion of the trim sequence in the
+1 Vpp range was 4 to 6 mV off at 85 C (schematic, ``signoff sim signoff/rimscale.toml trim``). The
+common-mode half is now 27.75 um by 1.5 um, the same W/L with a quarter of the gate, which put the
+common-mode crossover near 27 MHz at ss_cold with 65 degrees of margin. The benches also start the
+control node at its new settled level (0.84 V instead of 0.74 V).
+
+Sampling skew after the unit capacitor doubled
+----------------------------------------------
+
+With 1 pF units the MDAC sampled 0.81 ns (1 Vpp) and 0.72 ns (2 Vpp) before the fall of ph1e at tt,
+while the flash decided 0.08 ns after it, so the two instants were 0.89 ns apart against 0.5 ns
+(``signoff sim signoff/rimscale.toml skew``, schematic). A reset switch of 48 um instead of 16 um and
+a stronger ph1e driver brought the MDAC to 0.54 ns before ph1e (skew 0.62 ns). The lead that remains
+is the RC of the summing node and of the 50 ohm source, which a wider switch cannot remove. The reset
+switches now open on their own copy of ph1e, delayed by about 0.4 ns through a long-channel stage and a
+driver inside the switch block, and the skew is 0.11 ns at tt and 0.22 ns at ss_cold. The delay grows
+at the slow corner together with the RC that it compensates.
+
+Start-up record too short
+-------------------------
+
+Shortening the start-up record from 930 ns to 630 ns to save simulation time left only two settled
+conversions at four of the crossed corners, where the stage needs 8 or 9 cycles, so the start-up figure
+was undecided there. The record is 780 ns.

@@ -138,16 +138,21 @@ class Drawing:
         self.contacts = defaultdict(list)
         self.bounds = db.Box()
 
-    def box(self, layer, x1, y1, x2, y2, bound=True):
+    def box(self, layer, x1, y1, x2, y2):
         shape = db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
         for value in (shape.left, shape.bottom, shape.right, shape.top):
             assert value % 5 == 0, f"{layer} off grid at {value} nm"
         self.regions[layer].insert(shape)
-        if bound:
-            self.bounds += shape
+        self.bounds += shape
 
-    def square(self, layer, x, y, size, bound=True):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, bound)
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, net, x, y, size):
+        pin, text = PINS["met3"]
+        x, y, half = round(x * 1000), round(y * 1000), round(size * 500)
+        self.top.shapes(self.layout.layer(*pin)).insert(db.Box(x - half, y - half, x + half, y + half))
+        self.top.shapes(self.layout.layer(*text)).insert(db.Text(net, x, y))
 
     def connect(self, net, y, layer):
         self.contacts[net].append((y, layer))
@@ -416,7 +421,7 @@ def draw_group(drawing, rows, net, well, y_top):
 
 
 def draw_capacitor(drawing, name, centre_x, top):
-    """MIM capacitor hanging below y = top, bottom plate raised to its trunk."""
+    """Top plate of a MIM capacitor below y = top, with its contacts and met4."""
     width, length = CAPACITORS[name]
     x1, x2 = snap(centre_x - width / 2), snap(centre_x + width / 2)
     y2 = top
@@ -450,7 +455,6 @@ def draw_capacitors(drawing, y_top):
     for name, centre in (("XC3", -share_x), ("XC4", share_x)):
         box = draw_capacitor(drawing, name, centre, top)
         drawing.box("met3", box[0] - PLATE, box[1] - PLATE, box[2] + PLATE, plate_top)
-        y1 = min(y1, box[1] - PLATE)
 
     # lift each top plate in met4 to a met3 landing above the bottom plates
     for name in CAPACITORS:
@@ -461,16 +465,15 @@ def draw_capacitors(drawing, y_top):
         drawing.square("via3", x, landing, CUT)
         drawing.connect(top_net, landing, "met3")
         drawing.connect(bottom_net, plate_top - 0.3, "met3")
-    return y1
 
 
 def draw_trunks(drawing):
+    """Vertical met3 trunk of every net, with vias to its buses, tracks and rings."""
     for net, points in drawing.contacts.items():
         x = TRUNKS[net]
         heights = [y for y, _ in points]
         low, high = min(heights) - 0.3, max(heights) + 0.3
-        if high - low < 2.0:
-            high = low + 2.0
+        high = max(high, low + 2.0)
         drawing.box("met3", x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
         for y, layer in points:
             if layer == "met1":
@@ -478,14 +481,10 @@ def draw_trunks(drawing):
                 drawing.square("met2", x, y, STACK)
             if layer in ("met1", "met2"):
                 drawing.square("via2", x, y, 0.2)
+
+        # label the ports at the top of their trunks
         if net in PORTS:
-            pin, label = PINS["met3"]
-            y = snap(high - 0.3)
-            shape = db.Box(round((x - 0.3) * 1000), round((y - 0.3) * 1000),
-                           round((x + 0.3) * 1000), round((y + 0.3) * 1000))
-            drawing.top.shapes(drawing.layout.layer(*pin)).insert(shape)
-            drawing.top.shapes(drawing.layout.layer(*label)).insert(
-                db.Text(net, round(x * 1000), round(y * 1000)))
+            drawing.label(net, x, high - TRUNK_WIDTH / 2, TRUNK_WIDTH)
 
 
 def main(path):

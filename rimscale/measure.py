@@ -120,7 +120,7 @@ def conversions(table, vdd, skip=0, code_delay=3e-9, aperture=0.0):
     """One Conversion for each sampling instant whose residue and code lie inside the record.
 
     The sampling instant is the fall of ph1e, and the input is read aperture
-    seconds after it. The residue is read on the next stage's capacitors just
+    seconds after it (a number, or one for each range in a dict). The residue is read on the next stage's capacitors just
     after ph2e falls, and the code and flag of the encoder code_delay after
     that, once the encoder has registered them.
     """
@@ -137,8 +137,9 @@ def conversions(table, vdd, skip=0, code_delay=3e-9, aperture=0.0):
         read_time = end_time + code_delay
         if read_time > time[-1]:
             break
-        vin = float(at(time, table["vinp"] - table["vinn"], sample_time + aperture)[0])
         range_used = int(at(time, table["range_q"], sample_time)[0] > half)
+        lag = aperture[range_used] if isinstance(aperture, dict) else aperture
+        vin = float(at(time, table["vinp"] - table["vinn"], sample_time + lag)[0])
         therm = bits(time, [table[f"t{index}"] for index in range(1, 7)], end_time - 0.2e-9, half)
         code_bits = bits(time, [table["code2"], table["code1"], table["code0"]], read_time, half)
         code = int(4 * code_bits[0][0] + 2 * code_bits[1][0] + code_bits[2][0])
@@ -184,6 +185,17 @@ def aperture_delay(table, records, **options):
     if not offsets:
         raise MeasureError("no conversion on a moving input, so the aperture delay is undecided")
     return float(np.median(offsets))
+
+
+def aperture_delays(table, records, **options):
+    """Aperture delay of each range, which differ because the ranges load the input differently."""
+    delays = {}
+    for used in (0, 1):
+        chosen = [record for record in records if record.range_used == used]
+        if not chosen:
+            raise MeasureError(f"no conversion in the {RANGE_NAME[used]} range")
+        delays[used] = aperture_delay(table, chosen, **options)
+    return delays
 
 
 def ramp_failures(records):

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import RANGE_NAME, MeasureError, aperture_delay, conversions, ramp_failures, read_table, worst_error
+from .measure import RANGE_NAME, MeasureError, aperture_delays, conversions, ramp_failures, read_table, worst_error
 
 COLUMNS = ["time", "vinp", "vinn", "ph1e", "ph2e", "range_q", "t1", "t2", "t3", "t4", "t5", "t6",
            "code2", "code1", "code0", "flag", "heldp", "heldn"]
@@ -23,7 +23,7 @@ def main(argv=None):
         table = read_table(Path(args.folder) / "ramp.txt", COLUMNS)
 
         # Read the input at the effective sampling instant, which leads the fall of ph1e
-        aperture = aperture_delay(table, conversions(table, args.vdd, skip=WARM_UP))
+        aperture = aperture_delays(table, conversions(table, args.vdd, skip=WARM_UP))
         records = conversions(table, args.vdd, skip=WARM_UP, aperture=aperture)
         tally, seen = ramp_failures(records)
     except MeasureError as error:
@@ -37,7 +37,8 @@ def main(argv=None):
               f"  {record.ones}  {record.code:4d}  {record.flag:4d}  {record.residue * 1e3:10.1f}  {record.error * 1e3:8.2f}")
 
     # Print the figures
-    print(f"aperture_delay_ns = {aperture * 1e9:.3f}")
+    for used in (0, 1):
+        print(f"aperture_delay_{RANGE_NAME[used]}_ns = {aperture[used] * 1e9:.3f}")
     for used in (0, 1):
         name = RANGE_NAME[used]
         print(f"codes_seen_{name} = {len(seen[used])}")

@@ -10,7 +10,7 @@ from .measure import RANGE_NAME, MeasureError, conversions, effective_offsets, r
 from .ramp import COLUMNS
 
 SLOPE = 50e6
-OFFSETS = np.arange(-1.5e-9, 0.76e-9, 0.25e-9)
+OFFSETS = np.arange(-0.5e-9, 0.76e-9, 0.125e-9)
 THRESHOLD = {0: 0.0625, 1: 0.125}
 LEAD = 12e-9
 TAIL = 4e-9

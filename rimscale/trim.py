@@ -8,9 +8,10 @@ from .measure import RANGE_NAME
 
 LIMIT_MV = 4.0
 # Largest drift of the worst residue error from 27 C, 1.8 V to the ends of the supply and temperature
-# ranges, for trim codes 0 to 7, over the tt, ss and ff processes (make review-guardband, schematic).
-# A tester cannot tell a part's process, so one table serves every part.
-GUARD_BAND_MV = (6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17, 0.27)
+# ranges, for trim codes 0 to 7, over the tt, ss_cold and ff_hot processes (make review-guardband,
+# drawn capacitor array extracted, OTA schematic). A tester cannot tell a part's process, so one table
+# serves every part.
+GUARD_BAND_MV = (7.40, 4.29, 2.69, 1.39, 0.87, 0.89, 0.98, 3.44)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4

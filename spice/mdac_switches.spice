@@ -6,7 +6,7 @@
 * The flash decides on the strobe, about 0.1 ns after ph1e falls, while the summing-node RC makes the
 * MDAC sample lead the switch opening by 0.4 to 0.5 ns, so the reset opens on ph1e delayed by about 0.4 ns.
 xdelay1n ph1e_d1 ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the rise is timed
-xdelay1p ph1e_d1 ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.8 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
+xdelay1p ph1e_d1 ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the four stages together open the reset with the strobe
 xdelay2n ph1e_d2 ph1e_d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the third stage
 xdelay2p ph1e_d2 ph1e_d1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 xdelay3n ph1e_d3 ph1e_d2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the reset driver
@@ -23,9 +23,13 @@ xshortn outp ph1 outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 ad=5.8 as=5.8 
 xshortp outp ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, L 0.35 minimum
 
 * Decode level +1 of capacitor 1
-xplus1n0 dac1_plus_n q1 xplus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
-xplus1n1 xplus1_s0 q4 xplus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
-xplus1n2 xplus1_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+* ph2 sits on top of each decode stack and ph2b holds the nodes below it at vss, because the latch outputs fall after
+* ph2 and would otherwise pull a floating node below vss.
+xplus1n0 dac1_plus_n ph2 xplus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns, ph2 on top
+xplus1n1 xplus1_s0 q1 xplus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus1n2 xplus1_s1 q4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus1k0 xplus1_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
+xplus1k1 xplus1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
 xplus1p0 dac1_plus_n q1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xplus1p1 dac1_plus_n q4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xplus1p2 dac1_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -33,9 +37,11 @@ xplusinv1n dac1_plus dac1_plus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0
 xplusinv1p dac1_plus dac1_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Decode level -1 of capacitor 1
-xminus1n0 dac1_minus_n qb1 xminus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
-xminus1n1 xminus1_s0 qb4 xminus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
-xminus1n2 xminus1_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus1n0 dac1_minus_n ph2 xminus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns, ph2 on top
+xminus1n1 xminus1_s0 qb1 xminus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus1n2 xminus1_s1 qb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus1k0 xminus1_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
+xminus1k1 xminus1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
 xminus1p0 dac1_minus_n qb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xminus1p1 dac1_minus_n qb4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xminus1p2 dac1_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -44,16 +50,20 @@ xminusinv1p dac1_minus dac1_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 a
 
 * Decode level 0 of capacitor 1
 * Both latches must have decided, so the level is 0 only on one q and the other qb.
-xzero1n0 xzero1_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by both branches, twice their width
-xzero1n1 dac1_zero_pre q1 xzero1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
-xzero1n2 xzero1_s1 qb4 xzero1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
-xzero1n3 dac1_zero_pre qb1 xzero1_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
-xzero1n4 xzero1_s2 q4 xzero1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1n0 dac1_zero_pre ph2 xzero1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by both branches, twice their width, on top
+xzero1n1 xzero1_s0 q1 xzero1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
+xzero1n2 xzero1_s1 qb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1n3 xzero1_s0 qb1 xzero1_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1n4 xzero1_s2 q4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero1k0 xzero1_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latches reset
+xzero1k1 xzero1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero1k2 xzero1_s2 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero1p0 dac1_zero_pre ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the switch off, small
 xzero1p1 dac1_zero_pre q1 xzero1_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero1p2 dac1_zero_pre qb4 xzero1_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero1p3 xzero1_s3 qb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero1p4 xzero1_s3 q4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero1k3 xzero1_s3 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s3 at vdd while the latches decide, minimum
 xzeroinv1n dac1_zero dac1_zero_pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two vcm NMOS gates, about 200 fF
 xzeroinv1p dac1_zero dac1_zero_pre vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives two vcm NMOS gates, about 200 fF
 xzerobuf1n dac1_zero_n dac1_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
@@ -70,9 +80,11 @@ xcm1nn b1n dac1_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as
 xcm1np b1n dac1_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
 
 * Decode level +1 of capacitor 2
-xplus2n0 dac2_plus_n q2 xplus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
-xplus2n1 xplus2_s0 q5 xplus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
-xplus2n2 xplus2_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus2n0 dac2_plus_n ph2 xplus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns, ph2 on top
+xplus2n1 xplus2_s0 q2 xplus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus2n2 xplus2_s1 q5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xplus2k0 xplus2_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
+xplus2k1 xplus2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
 xplus2p0 dac2_plus_n q2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xplus2p1 dac2_plus_n q5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xplus2p2 dac2_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -80,9 +92,11 @@ xplusinv2n dac2_plus dac2_plus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0
 xplusinv2p dac2_plus dac2_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Decode level -1 of capacitor 2
-xminus2n0 dac2_minus_n qb2 xminus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns
-xminus2n1 xminus2_s0 qb5 xminus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
-xminus2n2 xminus2_s1 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus2n0 dac2_minus_n ph2 xminus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three in series pull the vrefp gate down in 0.3 ns, ph2 on top
+xminus2n1 xminus2_s0 qb2 xminus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus2n2 xminus2_s1 qb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
+xminus2k0 xminus2_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
+xminus2k1 xminus2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
 xminus2p0 dac2_minus_n qb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xminus2p1 dac2_minus_n qb5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xminus2p2 dac2_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -91,16 +105,20 @@ xminusinv2p dac2_minus dac2_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 a
 
 * Decode level 0 of capacitor 2
 * Both latches must have decided, so the level is 0 only on one q and the other qb.
-xzero2n0 xzero2_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by both branches, twice their width
-xzero2n1 dac2_zero_pre q2 xzero2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
-xzero2n2 xzero2_s1 qb5 xzero2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
-xzero2n3 dac2_zero_pre qb2 xzero2_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
-xzero2n4 xzero2_s2 q5 xzero2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2n0 dac2_zero_pre ph2 xzero2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ shared by both branches, twice their width, on top
+xzero2n1 xzero2_s0 q2 xzero2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
+xzero2n2 xzero2_s1 qb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2n3 xzero2_s0 qb2 xzero2_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2n4 xzero2_s2 q5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero2k0 xzero2_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latches reset
+xzero2k1 xzero2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero2k2 xzero2_s2 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero2p0 dac2_zero_pre ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the switch off, small
 xzero2p1 dac2_zero_pre q2 xzero2_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero2p2 dac2_zero_pre qb5 xzero2_s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero2p3 xzero2_s3 qb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero2p4 xzero2_s3 q5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
+xzero2k3 xzero2_s3 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds s3 at vdd while the latches decide, minimum
 xzeroinv2n dac2_zero dac2_zero_pre vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives two vcm NMOS gates, about 200 fF
 xzeroinv2p dac2_zero dac2_zero_pre vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives two vcm NMOS gates, about 200 fF
 xzerobuf2n dac2_zero_n dac2_zero vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two vcm PMOS gates, about 220 fF
@@ -117,16 +135,18 @@ xcm2nn b2n dac2_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as
 xcm2np b2n dac2_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
 
 * Decode level -1 of capacitor 3
-xminus3n0 dac3_minus_n qb3 xminus3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series pull the vrefp gate down in 0.3 ns
-xminus3n1 xminus3_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as above
+xminus3n0 dac3_minus_n ph2 xminus3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series pull the vrefp gate down in 0.3 ns, ph2 on top
+xminus3n1 xminus3_s0 qb3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as above
+xminus3k0 xminus3_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the stack at vss while the latch resets, half the stack width
 xminus3p0 dac3_minus_n qb3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xminus3p1 dac3_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xminusinv3n dac3_minus dac3_minus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
 xminusinv3p dac3_minus dac3_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Decode level 0 of capacitor 3, also closed for 2 Vpp sampling
-xzero3n0 xzero3_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
-xzero3n1 dac3_zero_pre q3 xzero3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero3n0 dac3_zero_pre ph2 xzero3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small, ph2 on top
+xzero3n1 xzero3_s0 q3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero3k0 xzero3_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latch resets
 xzero3n2 dac3_zero_pre ph1r2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, smaller
 xzero3p0 xzero3_s1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the switch off, small
 xzero3p1 xzero3_s1 q3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
@@ -145,16 +165,18 @@ xcm3nn b3n dac3_zero vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=64 ad=18.56 as
 xcm3np b3n dac3_zero_n vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as above
 
 * Decode level +1 of capacitor 4
-xplus4n0 dac4_plus_n q6 xplus4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series pull the vrefp gate down in 0.3 ns
-xplus4n1 xplus4_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as above
+xplus4n0 dac4_plus_n ph2 xplus4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series pull the vrefp gate down in 0.3 ns, ph2 on top
+xplus4n1 xplus4_s0 q6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as above
+xplus4k0 xplus4_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds the stack at vss while the latch resets, half the stack width
 xplus4p0 dac4_plus_n q6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xplus4p1 dac4_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xplusinv4n dac4_plus dac4_plus_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one vrefn gate
 xplusinv4p dac4_plus dac4_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
 
 * Decode level 0 of capacitor 4, also closed for 2 Vpp sampling
-xzero4n0 xzero4_s0 ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small
-xzero4n1 dac4_zero_pre qb6 xzero4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero4n0 dac4_zero_pre ph2 xzero4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small, ph2 on top
+xzero4n1 xzero4_s0 qb6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
+xzero4k0 xzero4_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latch resets
 xzero4n2 dac4_zero_pre ph1r2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, smaller
 xzero4p0 xzero4_s1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the switch off, small
 xzero4p1 xzero4_s1 qb6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above

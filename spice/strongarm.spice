@@ -32,5 +32,9 @@ XMB1P qbn xa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=
 XMB1N qbn xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on xa
 XMB2P qb qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF decode and bridge
 XMB2N qb qbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 30 fF decode and bridge
+XMCQNN vss qn vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ load slows qn, so the output stage kicks its own output less
+XMCQNP vdd qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pairs with XMCQNN
+XMCQBNN vss qbn vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ load slows qbn, so the output stage kicks its own output less
+XMCQBNP vdd qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pairs with XMCQBNN
 
 .ends

@@ -204,7 +204,8 @@ def test_ramp_command_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "failures = 0" in printed
     assert "codes_seen_2vpp = 7" in printed
-    assert "aperture_delay_ns = -0.300" in printed
+    assert "aperture_delay_1vpp_ns = -0.300" in printed
+    assert "aperture_delay_2vpp_ns = -0.300" in printed
     assert "residue_error_1vpp_mv = 0.000" in printed
 
 
@@ -263,6 +264,19 @@ def test_aperture_delay_of_a_held_input_is_undecided():
     table["time"] = table["time"][:100]
     with pytest.raises(MeasureError):
         measure.aperture_delay({name: values[:100] for name, values in table.items()}, records)
+
+
+def test_aperture_delays_of_each_range():
+    print("0.4 ns in the 1 Vpp range and 0.2 ns in the 2 Vpp range, in both orders")
+    for first, second in ((0.4e-9, 0.2e-9), (0.2e-9, 0.4e-9)):
+        table, records = moving_input(2.4e6, first, [0, 0, 0])
+        _, others = moving_input(2.4e6, second, [1, 1, 1, 1, 1, 1])
+        mixed = records + others[3:]
+        delays = measure.aperture_delays(table, mixed)
+        assert delays[0] == pytest.approx(-first, abs=0.01e-9)
+        assert delays[1] == pytest.approx(-second, abs=0.01e-9)
+    with pytest.raises(MeasureError):
+        measure.aperture_delays(table, records)
 
 
 def test_conversions_read_the_input_after_the_aperture():
