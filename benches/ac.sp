@@ -255,18 +255,23 @@ foreach r 1 2
       set failed = 1
     end
 
-    * inject voltage into the differential loop and current into the closed CM loop
-    * The stage is symmetric, so the two responses do not mix.
+    * inject voltage into the differential loop
     alter vinjp acmag = 0.5
     alter vinjn acmag = 0.5
     alter vinjn acphase = 180
-    alter iinjc acmag = 1
     ac dec 20 1meg 10g
     set voltageplot = $curplot
 
-    * inject current into the differential loop
+    * inject current into the closed CM loop in a run of its own
+    * An extracted OTA is not exactly symmetric, and the 1 A test current would leak into the
+    * differential response of a shared run.
     alter vinjp acmag = 0
     alter vinjn acmag = 0
+    alter iinjc acmag = 1
+    ac dec 20 1meg 10g
+    set cmplot = $curplot
+
+    * inject current into the differential loop
     alter iinjc acmag = 0
     alter iinjp acmag = 0.5
     alter iinjn acmag = 0.5
@@ -294,7 +299,7 @@ foreach r 1 2
     let tdm_deg = 180 / pi * cph(tdm)
 
     * take the CM return ratio from the CMFB node impedance, dead loop over closed loop
-    let tcm = v(xota.cmfb) / {$voltageplot}.v(xota.cmfb) - 1
+    let tcm = v(xota.cmfb) / {$cmplot}.v(xota.cmfb) - 1
     let tcm_db = db(tcm)
     let tcm_deg = 180 / pi * cph(tcm)
 

@@ -136,7 +136,7 @@ xs6 sp6 sn6 strobe sq6 sqb6 vdd 0 strongarm
 cload_sq6 sq6 0 30f
 cload_sqb6 sqb6 0 30f
 
-.tran 1n 685.3n 0 5n
+.tran 1n 690.3n 0 5n
 
 .control
 save v(strobe) v(ph2d) v(vinp) v(vinn) v(xf.gp1) v(xf.gn1) v(acc1) v(sq1) v(xf.gp2) v(xf.gn2) v(acc2) v(sq2) v(xf.gp3) v(xf.gn3) v(acc3) v(sq3) v(xf.gp4) v(xf.gn4) v(acc4) v(sq4) v(xf.gp5) v(xf.gn5) v(acc5) v(sq5) v(xf.gp6) v(xf.gn6) v(acc6) v(sq6)

@@ -11,7 +11,7 @@ from .measure import GAIN, VREF, MeasureError, sfdr_db
 
 SAMPLES = 64
 SIGNAL_BIN = 29
-WARM_UP = 3
+WARM_UP = 8
 AMPLITUDE = 10 ** (-1 / 20)
 SAMPLING_LAG = 0.2e-9
 POWER_CONVERSIONS = 5

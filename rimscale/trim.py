@@ -20,12 +20,15 @@ WARM_UP = 2
 
 
 def sequence():
-    """Largest residues of alternating sign in both ranges: each is measured just after one of the other sign."""
+    """Largest residues of alternating sign in both ranges: each is measured just after one of the other sign.
+
+    The first pair, in the 1 Vpp range, is the warm-up.
+    """
     values, ranges = [], []
-    for used in (0, 1):
+    for used, pairs in ((0, 2), (1, 1)):
         swing = FULL_SCALE[used]
-        values += [swing, -swing] * 2
-        ranges += [used] * 4
+        values += [swing, -swing] * pairs
+        ranges += [used] * 2 * pairs
     return values, ranges
 
 

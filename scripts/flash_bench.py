@@ -161,7 +161,7 @@ def measure(name, specification):
 
 
 def analysis():
-    stop = strobe_time(CONVERSIONS - 1) + 5
+    stop = strobe_time(CONVERSIONS - 1) + 10
     saved = " ".join(f"v(xf.gp{latch}) v(xf.gn{latch}) v(acc{latch}) v(sq{latch})" for latch in LATCHES)
     return [
         f".tran 1n {stop:.1f}n 0 5n",

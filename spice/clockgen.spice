@@ -95,20 +95,20 @@ xl2bcp vdd p2late vdd vdd sky130_fd_pr__pfet_01v8 L=1.8 W=1.8 ad=0.522 as=0.522 
 * delayed phase 2: rises about 1.7 ns after ph2, falls after the strobe so the generator reset takes the latch kick
 xdd1n dda ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ moderate length with a MOS load sets the decision window
 xdd1p dda ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as above
-xdd1cn vss dda vss vss sky130_fd_pr__nfet_01v8 L=1.25 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ MOS load sets the delay and holds the kick within 50 mV
-xdd1cp vdd dda vdd vdd sky130_fd_pr__pfet_01v8 L=1.25 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ pairs with xdd1cn
+xdd1cn vss dda vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ MOS load sets the delay and holds the kick within 50 mV
+xdd1cp vdd dda vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ pairs with xdd1cn
 xdd2n ddb dda vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ moderate length with a MOS load sets the decision window
 xdd2p ddb dda vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as above
-xdd2cn vss ddb vss vss sky130_fd_pr__nfet_01v8 L=1.25 W=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ MOS load sets the delay and holds the kick within 50 mV
-xdd2cp vdd ddb vdd vdd sky130_fd_pr__pfet_01v8 L=1.25 W=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ pairs with xdd2cn
+xdd2cn vss ddb vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ MOS load sets the delay and holds the kick within 50 mV
+xdd2cp vdd ddb vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pairs with xdd2cn
 xdd3n ddc ddb vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ moderate length with a MOS load sets the decision window
 xdd3p ddc ddb vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as above
-xdd3cn vss ddc vss vss sky130_fd_pr__nfet_01v8 L=1.25 W=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ MOS load sets the delay and holds the kick within 50 mV
-xdd3cp vdd ddc vdd vdd sky130_fd_pr__pfet_01v8 L=1.25 W=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ pairs with xdd3cn
+xdd3cn vss ddc vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ MOS load sets the delay and holds the kick within 50 mV
+xdd3cp vdd ddc vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pairs with xdd3cn
 xdd4n ddd ddc vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ moderate length with a MOS load sets the decision window
 xdd4p ddd ddc vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as above
-xdd4cn vss ddd vss vss sky130_fd_pr__nfet_01v8 L=1.25 W=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ MOS load sets the delay and holds the kick within 50 mV
-xdd4cp vdd ddd vdd vdd sky130_fd_pr__pfet_01v8 L=1.25 W=1.25 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ pairs with xdd4cn
+xdd4cn vss ddd vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ MOS load sets the delay and holds the kick within 50 mV
+xdd4cp vdd ddd vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pairs with xdd4cn
 xdnan1 ph2db p2late dds vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, drives the generator switch pfets
 xdnan2 dds ddd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
 xdnank dds l2a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds dds at vss while p2late is low, against the fall of ddd

@@ -78,7 +78,7 @@ def test_residue_errors_pick_the_worst_of_each_range(monkeypatch):
 def test_trim_sequence_alternates_sign_in_both_ranges():
     print("each residue follows one of the other sign")
     values, ranges = trim.sequence()
-    assert ranges == [0] * 4 + [1] * 4
+    assert ranges == [0] * 4 + [1] * 2
     assert all(a * b < 0 for a, b in zip(values, values[1:]))
     assert max(abs(value) for value, used in zip(values, ranges) if used == 1) == pytest.approx(0.97)
 

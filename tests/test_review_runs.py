@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from rimscale import mismatch, stage, tones
+from rimscale import mismatch, stage, tones, trim
 from rimscale.measure import GAIN, VREF, Conversion, MeasureError
 from rimscale.ramp import COLUMNS
 
@@ -22,7 +22,7 @@ def conversion(vin, code, error, range_used, number):
 
 def trim_records(errors_1vpp, errors_2vpp, warm_up_error=0.02):
     """The trim sequence, two warm-up conversions with a large error, then the given signed errors."""
-    values = [(0.485, 0), (-0.485, 0), (0.485, 0), (-0.485, 0), (0.97, 1), (-0.97, 1), (0.97, 1), (-0.97, 1)]
+    values = list(zip(*trim.sequence()))
     errors = [warm_up_error, -warm_up_error] + list(errors_1vpp) + list(errors_2vpp)
     return [conversion(vin, 6 if vin > 0 else 0, error, used, number)
             for number, ((vin, used), error) in enumerate(zip(values, errors))]
@@ -70,7 +70,7 @@ def sine(amplitude, frequency):
 
 def test_offset_split_of_known_errors():
     print("errors +3 mV and -1 mV in the 1 Vpp range, +1 mV and +5 mV in the 2 Vpp range")
-    parts, worst = mismatch.split(trim_records((0.003, -0.001), (0.001, 0.005, 0.001, 0.005)))
+    parts, worst = mismatch.split(trim_records((0.003, -0.001), (0.001, 0.005)))
     assert parts[0] == pytest.approx((0.001, 0.002), abs=1e-9)
     assert parts[1] == pytest.approx((0.003, -0.002), abs=1e-9)
     assert worst == pytest.approx(0.005, abs=1e-9)
@@ -83,7 +83,7 @@ def test_offset_split_of_known_errors():
 def test_offset_split_in_both_orders():
     print("the negative residue first, and the larger error on either sign")
     for first, second in ((0.004, -0.002), (-0.002, 0.004)):
-        records = trim_records((first, second), (0.0, 0.0, 0.0, 0.0))
+        records = trim_records((first, second), (0.0, 0.0))
         records[2:4] = [records[3], records[2]]
         parts, worst = mismatch.split(records)
         plus, minus = (first, second)
@@ -93,10 +93,10 @@ def test_offset_split_in_both_orders():
 
 def test_offset_split_skips_the_warm_up_and_needs_both_signs():
     print("a 20 mV warm-up error stays out; a range with residues of one sign fails")
-    parts, worst = mismatch.split(trim_records((0.001, 0.001), (0.001, 0.001, 0.001, 0.001)))
+    parts, worst = mismatch.split(trim_records((0.001, 0.001), (0.001, 0.001)))
     assert worst == pytest.approx(0.001, abs=1e-9)
-    records = trim_records((0.001, 0.001), (0.001, 0.001, 0.001, 0.001))
-    del records[5], records[6]
+    records = trim_records((0.001, 0.001), (0.001, 0.001))
+    del records[5]
     with pytest.raises(MeasureError):
         mismatch.split(records)
 
@@ -208,7 +208,7 @@ def test_mismatch_refuses_a_nominal_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     ran = []
-    monkeypatch.setattr(stage, "run", lambda *args, **kwargs: ran.append(args) or (trim_records((0, 0), (0, 0, 0, 0)), 1e-3))
+    monkeypatch.setattr(stage, "run", lambda *args, **kwargs: ran.append(args) or (trim_records((0, 0), (0, 0)), 1e-3))
     assert mismatch.main([]) == 1 and not ran
     header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.temp 27\n")
     assert mismatch.main([]) == 0 and len(ran) == 1
