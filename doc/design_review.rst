@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They
 worked concrete cases through it by hand and reported only faults that they could show. The plan was
 then fixed, and every fix below is in the first cut of the circuits. A second reading of the plan gave
-four more cases (S1 to S4). Each row names the run that covers it and what that run shows today: a make
+four more cases (S1 to S4), and the review of the first cut gave R1 to R10 (R11 belongs to the model,
+which is not built yet). Each row names the run that covers it and what that run shows today: a make
 target where one is named, otherwise the CI sign-off run (``signoff run signoff/rimscale.toml``) of
-2026-12-20. Every figure is from the schematic, with estimated wire loads.
+2026-12-20. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
+figures of R1 to R10 come from the current circuit, simulated with the drawn capacitor array and OTA
+extracted unless the row says otherwise.
 
 Findings
 --------
@@ -26,13 +29,9 @@ Findings
        by 6 to 12% and the temperature range costs about 15%. The trim search at 27 C, 1.8 V now
        aims at 4 mV less a guard band that covers the drift to 1.7 to 1.9 V and -40 to 85 C.
      - residue rows at -40, 27 and 85 C on every corner (trim bench); ``make review-guardband``
-     - ``make review-guardband`` (schematic) gives the drift of the worst error from 27 C, 1.8 V to
-       -40 C and 85 C at 1.7 V and 1.9 V for codes 0 to 7: 6.03, 4.12, 2.32, 0.94, 0.55, 0.43, 0.17
-       and 0.27 mV at tt, 52.1, 5.89, 3.95, 2.82, 0.61, 0.31, 0.11 and 0.03 mV at ss and 11.8, 6.76,
-       1.06, 0.80, 0.63, 0.58, 0.58 and 0.58 mV at ff. These are the per-code guard bands of the trim
-       search for each process. The trim picks code 2 at tt and ff_hot and code 3 at ss_cold, and the
-       residue rows meet 4 mV at every corner and temperature, worst 3.00 mV (1 Vpp) and 2.89 mV
-       (2 Vpp) at ss_cold and 85 C. A single band taken from tt left 5.35 mV there.
+     - ``make review-guardband`` gives the drift of the worst error from 27 C, 1.8 V to -40 C and 85 C
+       at 1.7 V and 1.9 V for codes 0 to 7 at each process. The first cut took a table per process,
+       which R2 replaced by one table for every part; see R2 for today's table and the residue rows.
    * - DR2 generator gain
      - serious
      - A 625 mV threshold is above Vref, so the input share must fall. Generators of 16 units take the
@@ -49,8 +48,8 @@ Findings
        with the summing nodes near 0.5 V, and the DAC switches are lvt (PMOS at VREFP, NMOS at VREFN,
        a CMOS pair at VCM).
      - ``make review-switches`` (bench switches at ss_cold, tt, ff_hot)
-     - At ss_cold: sampling path 24.5 to 27.5 ohm, summing-node reset 91 ohm, DAC 159 (VREFP),
-       129 (VREFN) and 156 ohm (VCM), all within 50 and 200 ohm. At tt the DAC switches are 141, 112 and
+     - At ss_cold: sampling path 24.6 to 27.6 ohm, summing-node reset 30.3 ohm (91 ohm in the first
+       cut, widened for R7), DAC 159 (VREFP), 129 (VREFN) and 156 ohm (VCM), all within 50 and 200 ohm. At tt the DAC switches are 141, 112 and
        41 ohm, at ff_hot 134, 104 and 28 ohm.
    * - DR4 decision timing
      - serious
@@ -120,16 +119,14 @@ Findings
        figure holds sampled kT/C and the amplify-phase noise from .noise over 1 kHz to 10 GHz, and the
        next stage's own kT/C is printed beside it.
      - noise_2vpp at 85 C on every corner
-     - The estimate is 315 uV at tt, 309 uV at ss_cold and 337 uV at ff_hot, all at 85 C, against
-       250 uV: sampled kT/C 163 to 192 uV and amplify-phase noise 262 to 277 uV, led by the folding
-       sinks. The OTA input pair adds 0.61 to 0.65 pF to each summing node, six times the plan's
-       estimate. The next stage's own kT/C (66 to 75 uV) is printed beside the figure. The row is in
-       the pending list.
+     - The first cut gave 309 to 337 uV. After R1 and R8 the figures are in the R1 row; the next
+       stage's own kT/C is still printed beside them.
    * - DR13 sub-unit size
      - minor
-     - A 250 fF sub-unit is about 11 um square. The array uses 11.03 um squares.
-     - mdac_caps ratio row once drawn
-     - The layout is not drawn yet.
+     - A 250 fF sub-unit is about 11 um square. The first cut used 11.03 um squares; with the 1 pF unit
+       of R1 the sub-units are 500 fF, 15.65 um squares.
+     - mdac_caps ratio row
+     - See R9.
    * - S1 trim on a held input
      - serious
      - A repeated DC residue hides most of the settling error, because the next stage's capacitor starts
@@ -163,3 +160,96 @@ Findings
      - ac bench
      - The held .op reproduces the transient output common mode within 0.2 mV at every corner
        and code, so the 20 mV check has not fired.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 30 25 25
+
+   * - Finding
+     - Severity
+     - Failing case and fix
+     - Test or run
+     - What it shows today
+   * - R1 noise
+     - blocking
+     - The first cut gave 309 to 337 uV at 85 C against 250 uV, led by the folding sinks, with 0.65 pF
+       of input pair on each summing node. The unit capacitor is now 1 pF (two 15.65 um sub-units), the
+       sinks run at a gm/Id near 5 (55.5 um by 3 um), the common-mode half of the sink has a quarter of
+       its gate, the pair is 300 um by 0.5 um, and every OTA current is 1.5 times the first cut's to keep
+       the settling with the larger load.
+     - noise_2vpp at 85 C on every corner (noise bench)
+     - @NOISE@
+   * - R2 trim reads the process
+     - serious
+     - The search took its guard bands from the process of the run, which a tester cannot know. One table,
+       the largest drift of each code over tt, ss_cold and ff_hot, now serves every part.
+     - ``make review-guardband``; residue rows at three temperatures on every corner
+     - The guard-band run (drawn array extracted, OTA schematic) gives 7.40, 4.29, 2.69, 1.39, 0.87,
+       0.89, 0.98 and 3.44 mV for codes 0 to 7, the table in rimscale/trim.py. @RESIDUE@ The table
+       has not been characterised again on the extracted OTA (pending list).
+   * - R3 ramp error is aperture delay
+     - minor
+     - The ramp compared each residue with the input at the fall of ph1e. It now finds the aperture
+       delay of each range from its record, prints it, and compares with the input at that instant; the
+       input's corners lie 10 ns past the sampling instants.
+     - ramp bench (aperture_delay_1vpp_ns, aperture_delay_2vpp_ns, residue_error_*)
+     - @RAMP@
+   * - R4 device stress
+     - serious
+     - Nothing checked device voltages. ``make review-stress`` prints the largest gate-source, gate-drain
+       and drain-source voltage of every transistor over full-scale conversions after warm-up, read from
+       the simulated netlist, so it covers the extracted blocks too.
+     - ``make review-stress`` (ff_hot, ss_cold); the stress bench at the crossings
+     - ss_cold: no transistor above 1.95 V (worst 1.84 V). ff_hot: 98 transistors between 1.95 and
+       2.01 V after the fixes in Design failures, "Device stress in the clock generator, the decode and
+       the latches", 70 of them in the latches. The row stays open in the pending list.
+   * - R5 offset under mismatch
+     - serious
+     - No residue run had mismatch. ``make review-mismatch`` runs the trim sequence at the mid code over
+       10 fixed seeds at tt and splits each sample's error into an offset and a gain-like part.
+     - ``make review-mismatch``
+     - @MISMATCH@
+   * - R6 generated bench
+     - minor
+     - scripts/flash_bench.py now uses whole-word names and one short function a step. It writes the
+       same deck as before, byte for byte, except the record, which now ends 10 ns after the last strobe
+       instead of 5 ns so that ph2d is always inside it. The encoder comment names CLK.
+     - flash rows
+     - Identical figures at tt and ss_cold before and after the rewrite (46 figures compared).
+   * - R7 sampling skew
+     - serious
+     - The MDAC sampled up to 0.75 ns before the fall of ph1e and the flash 0.14 to 0.21 ns after it. The
+       summing-node reset is 48 um and opens on its own copy of ph1e, four inverter stages later, with
+       the strobe. A longer delay put the reset opening inside the latch regeneration, whose kick-back
+       reached the MDAC sample (Design failures, "Latch kick-back on the MDAC sample").
+     - ``make review-skew``: skew bench at every corner, tones bench at ss_cold
+     - @SKEW@
+   * - R8 noise budget at the wrong corner
+     - serious
+     - The budget is worked at ff_hot, where the kit's low capacitance makes the estimate largest. The
+       noise bench now reads the sampling capacitor from a second instance of the drawn array, so the
+       extracted fringe counts as signal capacitance.
+     - noise_2vpp at ff_hot
+     - @NOISEFF@
+   * - R9 array edges
+     - serious
+     - Every sub-unit has its own grounded met3 and met4 ring, so that each capacitor sees the same edges
+       whether its neighbour is a dummy or another unit.
+     - ratio row (``signoff run signoff/mdac_caps.toml``, extracted)
+     - @RATIO@
+   * - R10 CI lines
+     - minor
+     - The drawn blocks add two configurations and their extractions. The trim sequence was cut from
+       eight conversions to six, and the start-up record from 930 ns to 780 ns (630 ns left too few
+       settled conversions at four crossings).
+     - CPU of each run from its log (``make review-cpu``); one whole CI on two cores
+     - @CPU@
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at the crossings that the specification's ranges allow
+(``make review-crossings``, review/crossings.toml, outside CI). @CROSSINGS@

@@ -208,3 +208,62 @@ Start-up record too short
 Shortening the start-up record from 930 ns to 630 ns to save simulation time left only two settled
 conversions at four of the crossed corners, where the stage needs 8 or 9 cycles, so the start-up figure
 was undecided there. The record is 780 ns.
+
+Latch kick-back on the MDAC sample
+----------------------------------
+
+With the reset delayed by about 0.4 ns, the summing-node reset opened after the strobe, while the
+latches regenerated. Their kick-back crossed the generator capacitors onto the input lines, which the
+MDAC still tracked, and the whole-stage ramp at tt showed a residue error of about 5 mV for every step
+of k, 17 mV in all, although the MDAC bench with decisions from the bench showed less than 1 mV
+(schematic, ``signoff sim signoff/rimscale.toml ramp``). The delay is now four ordinary inverter stages,
+so the reset opens with the strobe and before the regeneration builds up. The ramp error on the ramp
+segments fell below 1 mV, and the skew at tt is 0.18 ns (1 Vpp) and 0.33 ns (2 Vpp).
+
+Ramp residue error that followed the ramp
+-----------------------------------------
+
+The first cut's ramp at tt printed 10.7 mV (1 Vpp) and 6.9 mV (2 Vpp) of residue error, -4.8 mV while
+the input rose and +4.3 mV while it fell, and the error was listed as an unexplained whole-stage offset.
+It was the input slope times the aperture delay: the residue was compared with the input at the fall of
+ph1e, while the MDAC holds the input of a moment earlier. The ramp bench now finds the aperture delay of
+each range from its own record, prints it, and compares every residue with the input at that instant.
+The ramp's input corners were moved 10 ns past the sampling instants, because a corner just before a
+sample bends the input inside the sampling network's memory and no single delay describes it.
+
+Device stress in the clock generator, the decode and the latches
+----------------------------------------------------------------
+
+The first device-stress run (``make review-stress``, schematic) found 175 transistors above 1.95 V at
+ff_hot (worst 2.33 V) and 22 at ss_cold (2.13 V). The long-channel delay stages of the clock generator
+let a fast input edge kick their weakly driven outputs 0.2 to 0.43 V beyond the rails through their own
+gate capacitance. They now use moderate channel lengths with MOS loads, tuned so that every clock time
+stays within 30 ps or 5%. The inner nodes of the DAC decode stacks floated while ph2 was low, and the
+falling latch outputs pulled them to -0.45 V. Each stack now has ph2 on top, and the nodes below are
+held at ground by small ph2b-gated nfets (a minimum-size hold-down left -0.19 V, a 2 um one injected
+-0.09 V of its own, 1.4 um is used). Floating nodes in the strobe gate and the range NAND gates got hold
+transistors, and MOS loads on the latch output stage's inputs stop its outputs from undershooting.
+ss_cold is now clean (worst 1.84 V). At ff_hot 98 devices remain between 1.95 and 2.01 V, 70 of them in
+the latches, where the losing side's internal node is kicked above VDD when the generators step the
+latch inputs while it holds its decision. A rerun of one ff_hot deck with the gear method gave 1.98 V,
+so part of the excess is trapezoidal ringing on the fast edges.
+
+OTA layout
+----------
+
+Magic's latch-up rules reported 36 errors for diffusion more than 15 um from a tap inside the
+multi-row well rings, which a tap stripe between every two rows removed. The inp and inn gate buses
+first ran side by side and coupled 8.3 fF; the dummy-gate bus now runs between them (3.4 fF). The first
+extracted phase margin was 4.5 to 7.2 degrees against 80 to 86 on the schematic. The OTA was fine: the
+ac bench injected its common-mode test current in the same AC run as the differential voltage, which
+the schematic's perfect symmetry kept apart, but 4.1 and 4.9 fF from the CMFB node to the two folding
+nodes of the drawn OTA let into the differential response. The common-mode injection now has an AC run
+of its own, and the extracted OTA gives 79.8 to 85.7 degrees.
+
+Start-up transient in the SFDR record
+-------------------------------------
+
+At ss_cold the first judged conversions of the 64-sample tone were 10 mV off, alternating in sign, while
+the common-mode loop and the bias nodes still settled from the bench's operating point, and the SFDR
+read 59.6 dB with its largest spur at half the sampling rate. Later conversions were within 1.2 mV. The
+sfdr bench now skips eight conversions instead of three.

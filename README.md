@@ -20,33 +20,17 @@ encoder is SystemVerilog that runs in every transistor simulation through ngspic
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from `signoff run
-signoff/rimscale.toml` of 2026-12-20 (the run that CI makes), at the corners tt (27 C, 1.8 V),
-ss_cold (ss, -40 C, 1.7 V, high R and C) and ff_hot (ff, 85 C, 1.9 V, low R and C). No layout is drawn
-yet, and the model is not built, so no figure is from an extracted layout or from the model.
+The rows of the specification, from the sign-off runs of 2026-12-20 (`signoff run` on each
+configuration in signoff/, the runs that CI makes) at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C,
+1.7 V, high R and C) and ff_hot (ff, 85 C, 1.9 V, low R and C). In the models configuration every row
+simulates the transistor schematics with the drawn capacitor array and the drawn OTA extracted
+("extracted" below); the flash, the switches, the clock generator and the bias are schematics with
+estimated wire loads.
 
-| Row | Limit | Worst (where) | Range over runs | Status |
-|---|---|---|---|---|
-| Ramp failures, both ranges, tt | 0 | 0 | 0 | met |
-| Ramp failures, every corner | 0 | 0 | 0 to 0 | met |
-| Residue error after trim, 1 Vpp | 4 mV | 3.00 mV (ss_cold, 85 C) | 0.17 to 3.00 mV | met (stretch 2 mV missed) |
-| Residue error after trim, 2 Vpp | 4 mV | 2.89 mV (ss_cold, 85 C) | 0.17 to 2.89 mV | met (stretch 2 mV missed) |
-| Residue error at the mid code before trim, 1 Vpp / 2 Vpp | reported | 1.73 / 1.78 mV (tt, -40 C) | 0.15 to 1.78 mV | reported |
-| Flash threshold error, 1 Vpp | 40 mV | 1.16 mV (ss_cold) | 0.72 to 1.16 mV | met |
-| Flash threshold error, 2 Vpp | 60 mV | 2.82 mV (ss_cold) | 1.98 to 2.82 mV | met |
-| Flash threshold error, 10 mismatch samples, 1 Vpp | 40 mV | 27.4 mV (tt, sample 7) | 8.3 to 27.4 mV | met |
-| Flash threshold error, 10 mismatch samples, 2 Vpp | 60 mV | 35.6 mV (tt, sample 7) | 10.5 to 35.6 mV | met |
-| OTA phase margin, 1 Vpp and 2 Vpp, worst trim code | 60 deg | 81.1 deg (ff_hot) | 81.1 to 90.1 deg | met |
-| CMFB phase margin, worst trim code | 60 deg | 77.9 deg (ss_cold) | 77.9 to 85.2 deg | met |
-| Start-up from a supply ramp | 40 cycles | 5 cycles | 5 cycles | met |
-| SFDR, 2 Vpp, 9.0625 MHz, 64 samples | 66 dB | 71.2 dB (ss_cold) | 71.2 to 80.5 dB | met (stretch 72 dB missed) |
-| Input-referred noise, 2 Vpp, 85 C (estimate from .noise plus kT/C) | 250 uV | 337 uV (ff_hot) | 309 to 337 uV | missed, pending |
-| Power, tt, converting | 3 mW | 1.20 mW | 1.20 mW | met |
-| Model SNDR and agreement, logic bench, reset test, flow | | not built | | pending |
+@RESULTS@
 
-The trim chose code 2 at tt and ff_hot and code 3 at ss_cold (27 C, 1.8 V, with the per-code guard bands
-of the part's process). The plot shows code and residue against the input for the ramp at tt, from the
-record of the ramp bench in a CI run of the same day (schematic):
+The trim picks code @CODE@ (27 C, 1.8 V, with the one guard-band table of every process). The plot shows
+code and residue against the input for the ramp at tt (`make ramp`, extracted array and OTA):
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -69,10 +53,12 @@ Run the tests, the same as CI:
 bash .ci/run
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib), builds the encoder, runs the
-unit tests of the measurement code, prints `signoff/pending` and runs `signoff run signoff/rimscale.toml`.
-The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that every item that failed is listed in `signoff/pending`, with its measured value.
+`.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib, klayout), builds the encoder
+and the two drawn blocks (`make cosim layout`), runs the unit tests of the measurement code, prints
+`signoff/pending` and runs `signoff run` on each configuration in signoff/: rimscale (kind models, the
+whole stage), mdac_caps and ota (kind analog, the drawn blocks with DRC, LVS and extraction). The last
+line of each `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every item that failed is listed in `signoff/pending`, with its measured value.
 
 ## Ports
 
@@ -98,76 +84,113 @@ so the encoder delays it by one conversion and RANGE_FLAG is the range that the 
 
 CLK high is the sampling phase. The input is tracked on the bottom plates of the MDAC capacitors through
 bootstrapped switches and on the bottom plates of the flash generators through CMOS switches. The fall
-of ph1e, about 0.2 ns after the fall of CLK, opens the summing-node reset and fixes the MDAC sample, and
-the strobe that follows it fires the six latches. The bootstraps open about a nanosecond later, once the
-latches have decided, and ph2 then closes the feedback loop. Each capacitor's DAC switch closes as soon
-as both of its latches have decided, so no earlier code reaches the DAC. The generators take their
-references on ph2d, after the latest decision. The next stage samples the residue on the fall of PH2E,
-and the latch outputs, with the DAC switches, are released just after that.
+of ph1e, about 0.3 ns after the fall of CLK, raises the strobe that fires the six latches, and a copy of
+ph1e four inverter stages later opens the summing-node reset and fixes the MDAC sample at about the
+same instant. The bootstraps open about a nanosecond later, once the latches have decided, and ph2 then
+closes the feedback loop. Each capacitor's DAC switch closes as soon as both of its latches have decided,
+so no earlier code reaches the DAC. The generators take their references on ph2d, after the latest
+decision. The next stage samples the residue on the fall of PH2E, and the latch outputs, with the DAC
+switches, are released just after that.
 
 | Event | Time after the fall of ph1e, tt (ss_cold) |
 |---|---|
-| strobe rises | 0.14 ns (0.21 ns) |
-| ph1 falls, bootstraps open | 1.38 ns (1.73 ns) |
-| ph2 rises, loop closed | 1.95 ns (2.48 ns) |
-| ph2d rises, generators take references | 4.49 ns (5.60 ns) |
+| strobe rises | 0.13 ns (0.20 ns) |
+| effective sampling instant, MDAC and flash | see the skew figures below |
+| ph1 falls, bootstraps open | 1.37 ns (1.75 ns) |
+| ph2 rises, loop closed | 1.94 ns (2.52 ns) |
+| ph2d rises, generators take references | 4.37 ns (5.57 ns) |
 | PH2E falls, next stage samples | about 25 ns |
-| strobe falls, DAC released | PH2E + 0.26 ns (0.32 ns) |
-| ph2d falls, generator reset takes the latch kick | strobe + 0.85 ns (1.07 ns) |
-| ph1 rises, generators take the input | ph2d + 1.08 ns (1.32 ns) |
+| strobe falls, DAC released | PH2E + 0.26 ns (0.33 ns) |
+| ph2d falls, generator reset takes the latch kick | strobe + 0.85 ns (1.08 ns) |
+| ph1 rises, generators take the input | ph2d + 1.13 ns (1.40 ns) |
 
 The times come from the clock bench (`make review-clock`, schematic, with the estimated loads of the
-flash, the MDAC and the next stage).
+flash, the MDAC and the next stage). The skew bench (`make review-skew`) measures where each part
+actually samples: it drives the whole stage with ramps of 50 mV/ns through threshold 4, reads the
+MDAC's instant from each residue and the flash's from the crossing offset at which latch 4 turns, on
+an offset grid of 0.125 ns, and averages rising and falling ramps. @SKEWTABLE@
 
 RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new reference share in that
 ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes the two ranges.
 
-The OTA bias is trimmed by TRIM[2:0]. The trim procedure picks, at 27 C and 1.8 V for the part's
-process, the lowest code whose worst residue error is at most 4 mV less that code's guard band, the
-drift of its error to the ends of the supply and temperature ranges. The guard bands come from the
-guard-band run at tt, ss_cold and ff_hot (`make review-guardband`) and are kept in `rimscale/trim.py`.
+The OTA bias is trimmed by TRIM[2:0]. The trim procedure picks, at 27 C and 1.8 V, the lowest code whose
+worst residue error is at most 4 mV less that code's guard band. A tester cannot tell a part's process,
+so one table serves every part: the largest drift of each code's error from 27 C, 1.8 V to the ends of
+the supply and temperature ranges over the tt, ss and ff processes.
+
+| TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Guard band (mV) | 7.40 | 4.29 | 2.69 | 1.39 | 0.87 | 0.89 | 0.98 | 3.44 |
+
+The table comes from the guard-band run (`make review-guardband`, 2026-12-20, drawn capacitor array
+extracted and OTA schematic) and is kept in `rimscale/trim.py`.
 
 ## Benches
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| ramp | deck and post | whole stage, 25 conversions: a 1 Vpp ramp up, a 2 Vpp ramp down, RANGE changed inside ph1 and inside ph2 in both directions | failures by kind and range, codes seen, residue error |
+| ramp | deck and post | whole stage, 25 conversions: a 1 Vpp ramp up, a 2 Vpp ramp down, RANGE changed inside ph1 and inside ph2 in both directions | failures by kind and range, codes seen, aperture delay of each range, residue error against the input at the effective sampling instant |
 | startup | deck and post | whole stage from a 100 ns supply ramp, +0.15 V input | cycles to the first of a run of settled conversions |
 | flash | deck (written by scripts/flash_bench.py) | clock generator and flash converting at each nominal threshold, six bench latches of the same design for the latch offsets | threshold errors, generator gains, decision time against ph2d |
 | trim | command | MDAC with its real clock, bias, switches and OTA, latch decisions from the bench 2 ns after the sample; largest residues of alternating sign in both ranges | error after trim and at the mid code, the chosen code |
 | sfdr | command | the trim search, then 64 coherent samples of a -1 dBFS tone at 9.0625 MHz in the 2 Vpp range on the MDAC, and the whole stage for power | SFDR of (k Vref + Vres)/G, power |
 | ac | deck | amplify configuration held at its clocked operating point, every trim code, both ranges | differential and common-mode phase margin |
-| noise | deck | the same held configuration, .noise from 1 kHz to 10 GHz, plus sampled kT/C | input-referred noise estimate and its parts |
+| noise | deck | the same held configuration, .noise from 1 kHz to 10 GHz, plus sampled kT/C with the sampling capacitor read from the drawn array | input-referred noise estimate and its parts |
+| ratio | deck (mdac_caps) | the drawn array alone, each bottom plate driven in turn | each capacitor, bottom plate to summing node, and the largest difference from Cf in ppm |
 
-The trim and sfdr benches run the MDAC without the flash because a whole-stage run costs about 15 s of
+Review runs, outside CI:
+
+| Target | What it shows |
+|---|---|
+| `make review-guardband` | residue error of every trim code at 27 C, 1.8 V and at the four ends of supply and temperature, at tt, ss_cold and ff_hot |
+| `make review-skew` | sampling instants of the MDAC and the flash at every corner, then the whole stage on the 9.0625 MHz tone (2 Vpp) and a full-scale tone near Nyquist (1 Vpp) at ss_cold, counting conversions outside the redundancy |
+| `make review-mismatch` | the trim sequence at the mid code over 10 fixed-seed mismatch samples at tt, split into offset and gain-like error |
+| `make review-stress` | largest gate-source, gate-drain and drain-source voltage of every transistor at ff_hot and ss_cold |
+| `make review-crossings` | each block's shortest bench at the crossed corners of review/crossings.toml |
+| `make review-switches`, `review-clock`, `review-alternating`, `review-flash` | switch resistances, clock times, alternating residues, latch decision times |
+
+The trim and sfdr benches run the MDAC without the flash because a whole-stage run costs about 20 s of
 CPU a conversion. Their latch decisions come from ideal thresholds, which the redundancy makes
 harmless for the residue. The ramp runs the whole stage and prints its residue error beside its
 failure count. The flash bench measures the latch offsets on six bench latches of the latch design,
 driven by a binary search, and the generator part of each threshold on the flash itself, so the
 mismatch samples combine the flash's generators with other draws of the same latch.
 
+## Offset under mismatch
+
+The OTA's offset and the mismatch of the summing-node reset switches reach the residue multiplied by
+about 1/beta, about 5. @MISMATCHTEXT@ An offset shifts every residue alike, so the back end's redundancy
+takes it, but it uses part of the margin that the flash thresholds leave.
+
+## Layout
+
+The MDAC capacitor array and the OTA are drawn by klayout.db scripts (layout/mdac_caps.py and
+layout/ota.py, `make layout` into build/gds/), and pass DRC in the kit's KLayout deck and Magic's rules,
+LVS and extraction in their own configurations.
+
+| Block | Area | Drawing |
+|---|---|---|
+| mdac_caps | 21,252 um2 (253 by 84 um) | one row of ten sub-units a side, C1 C2 C3 C4 Cf Cf C4 C3 C2 C1, so every capacitor's centroid is the row's centre; P and N rows side by side inside a ring of 28 dummies; each sub-unit in its own grounded met3 and met4 ring; summing node on met5 over the active tiles; bottom-plate tracks on met1 between grounded lines |
+| ota | 8,397 um2 (53 by 157 um) | input pair in ABBA and BAAB rows with end dummies in its own n-well, sources and sinks interdigitated with dummies, cascodes in ABBA islands, CMFB capacitors mirrored, tap stripes between rows |
+
+![MDAC capacitor array](doc/mdac_caps_layout.png)
+![OTA](doc/ota_layout.png)
+
 ## Known limitations
 
-- Every figure is from the schematic with estimated wire loads. The MDAC capacitor array and the OTA are
-  not drawn yet, so no row is judged on an extracted layout.
-- The flash level (spice/flash.spice) holds twelve transistors of its own: the two range multiplexers of
-  the reference levels and the two inverters that delay ph2d for the generator level switches. They
-  must move into a leaf cell before the flash is drawn.
-- The residue rows are judged on the MDAC with its latch decisions from the bench. On the whole stage
-  the ramp bench at tt (CI sign-off run of 2026-12-20) shows a further offset of about 5 mV at the mid
-  code in each range, which is not explained yet.
-- The model, the encoder's logic bench, its reset test and its flow are not built yet. They are listed
-  in `signoff/pending`.
+@LIMITS@
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: clockgen, bias, bootstrap, mdac_caps, mdac_switches, ota, refgen, strongarm, and the levels mdac, flash and rimscale |
+| spice/ | one block a file: clockgen, bias, bootstrap, mdac_caps, mdac_switches, ota, refgen, refmux, strongarm, and the levels mdac, flash and rimscale |
+| layout/ | the klayout.db scripts of the drawn blocks and their layer table |
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | ngspice decks and the shared stage fixture |
-| rimscale/ | measurement code of the command benches (trim, sfdr) and of the ramp and start-up records |
-| scripts/ | the flash bench generator and the ramp plot |
-| signoff/ | the locked limits, the configuration and the pending list |
+| rimscale/ | measurement code of the benches and review runs |
+| review/ | the crossed-corner configuration and its table |
+| scripts/ | the flash bench generator, the ramp plot, the layout pictures and the CPU report |
+| signoff/ | the locked limits, the configurations and the pending list |
 | doc/ | design review, design failures and plots |
 | tests/ | unit tests of the measurement code, and planted faults |
