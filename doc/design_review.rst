@@ -181,14 +181,19 @@ Review of the first cut
        its gate, the pair is 300 um by 0.5 um, and every OTA current is 1.5 times the first cut's to keep
        the settling with the larger load.
      - noise_2vpp at 85 C on every corner (noise bench)
-     - @NOISE@
+     - At 85 C: 208.6 uV at tt, 203.7 uV at ss_cold and 219.3 uV at ff_hot against 250 uV (sampled kT/C
+       108.6 to 124.6 uV, amplify phase 172.3 to 180.5 uV; summing-node load besides the capacitors
+       0.68 to 0.72 pF). The drawn OTA is simulated finger by finger, so .noise lists each finger on its
+       own; on the schematic OTA at ff_hot each sink half gave about 125 uV and each input device
+       127 uV at the output, now about equal.
    * - R2 trim reads the process
      - serious
      - The search took its guard bands from the process of the run, which a tester cannot know. One table,
        the largest drift of each code over tt, ss_cold and ff_hot, now serves every part.
      - ``make review-guardband``; residue rows at three temperatures on every corner
      - The guard-band run (drawn array extracted, OTA schematic) gives 7.40, 4.29, 2.69, 1.39, 0.87,
-       0.89, 0.98 and 3.44 mV for codes 0 to 7, the table in rimscale/trim.py. @RESIDUE@ The table
+       0.89, 0.98 and 3.44 mV for codes 0 to 7, the table in rimscale/trim.py. The trim picks code 2 at every corner, and the residue rows meet 4 mV at every corner and
+       temperature, worst 3.37 mV (both ranges) at ss_cold and 85 C; 0.05 mV at tt, 27 C. The table
        has not been characterised again on the extracted OTA (pending list).
    * - R3 ramp error is aperture delay
      - minor
@@ -196,7 +201,10 @@ Review of the first cut
        delay of each range from its record, prints it, and compares with the input at that instant; the
        input's corners lie 10 ns past the sampling instants.
      - ramp bench (aperture_delay_1vpp_ns, aperture_delay_2vpp_ns, residue_error_*)
-     - @RAMP@
+     - Aperture delay -0.32 ns (1 Vpp) and -0.22 ns (2 Vpp) at tt, -0.45 and -0.39 ns at ss_cold,
+       -0.24 and -0.25 ns at ff_hot. Residue error against the input at that instant: 1.24 and 0.32 mV
+       at tt, 2.58 and 0.93 mV at ss_cold, 4.78 and 2.48 mV at ff_hot, the largest at the steep steps
+       between the ramp's segments; on the ramp segments at tt it is below 0.6 mV.
    * - R4 device stress
      - serious
      - Nothing checked device voltages. ``make review-stress`` prints the largest gate-source, gate-drain
@@ -233,23 +241,45 @@ Review of the first cut
        noise bench now reads the sampling capacitor from a second instance of the drawn array, so the
        extracted fringe counts as signal capacitance.
      - noise_2vpp at ff_hot
-     - @NOISEFF@
+     - 219.3 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the kit's plain
+       2 x 15.65 um unit gives 878 fF there).
    * - R9 array edges
      - serious
      - Every sub-unit has its own grounded met3 and met4 ring, so that each capacitor sees the same edges
        whether its neighbour is a dummy or another unit.
      - ratio row (``signoff run signoff/mdac_caps.toml``, extracted)
-     - @RATIO@
+     - ``signoff run signoff/mdac_caps.toml``: SIGNOFF PASS. Every capacitor extracts to the same value
+       (1041.4 fF at tt, 1169.6 fF at ss_cold, 920.9 fF at ff_hot, 42.8 fF of it fringe), so the ratio
+       error is 0 ppm at every corner; the bench reads 288 ppm for 0.3 fF added to one capacitor. A
+       drawing without the rings between active sub-units gave 72 ppm. DRC (KLayout and Magic) and LVS
+       pass, and the planted sub-unit move fails LVS and the ratio row (500,000 ppm).
    * - R10 CI lines
      - minor
      - The drawn blocks add two configurations and their extractions. The trim sequence was cut from
        eight conversions to six, and the start-up record from 930 ns to 780 ns (630 ns left too few
        settled conversions at four crossings).
      - CPU of each run from its log (``make review-cpu``); one whole CI on two cores
-     - @CPU@
+     - The sign-off run of the models configuration took 281 CPU-min (user time of the whole run, 48 min
+       on 8 cores), against 111 CPU-min for the first cut: every transient now simulates the extracted
+       array and OTA, whose parasitics about double the cost of a time point. Per run (ngspice's
+       analysis time on a fully loaded machine): ramp 15.6 to 16.0, sfdr 17.9 to 20.7, trim 7.5 to
+       9.7, start-up 8.2 to 8.8, ac 8.2 to 10.6 and flash 2.5 to 3.2 CPU-min; the ota configuration
+       adds about 22 CPU-min and the mdac_caps configuration under 1. The whole of CI is therefore near
+       300 CPU-min against the 200 of the plan, and on a two-core machine it would need about 150 min,
+       over CI's 120. The two-core run was not made. Both are open in the pending list.
 
 Crossed corners
 ---------------
 
 Each block's shortest bench ran once at the crossings that the specification's ranges allow
-(``make review-crossings``, review/crossings.toml, outside CI). @CROSSINGS@
+(``make review-crossings``, review/crossings.toml, outside CI). The run
+was made while the OTA was being reworked (tree of 11:48 to 12:30), before the final OTA currents,
+the reset delay and the stress fixes, all on the schematic. At every crossing (ss, 1.7 V, -40 C; ff,
+1.7 V, 85 C; sf and fs at 1.7 V, -40 C and at 1.9 V, 85 C; ff with high R and C at 1.9 V, -40 C; ss
+with low R and C at 1.7 V, -40 C) the clock generator kept its orderings (non-overlap 0.43 ns or more,
+ph1 after the latest decision), the switches stayed within 50 ohm (sampling) and 200 ohm (DAC, reset),
+the flash thresholds within 2.6 mV and the phase margins above 74 degrees. Start-up gave no figure at
+four crossings (ss_1v7_m40, sf_1v7_m40, fs_1v9_85, ss_rc_low), because the 630 ns record left too few
+settled conversions, though the stage settled after 8 or 9 cycles; the record is now 780 ns. The stress
+check found transistors above 1.95 V at every crossing (worst 2.38 V at ff_rc_high), which led to the
+fixes of R4. The table is to be made again on the final circuit (pending list).

@@ -27,9 +27,33 @@ simulates the transistor schematics with the drawn capacitor array and the drawn
 ("extracted" below); the flash, the switches, the clock generator and the bias are schematics with
 estimated wire loads.
 
-@RESULTS@
+| Row | Limit | Worst (where) | Range over runs | Netlist | Status |
+|---|---|---|---|---|---|
+| Ramp failures, both ranges, tt | 0 | 0 | 0 | extracted array and OTA | met |
+| Ramp failures, every corner | 0 | 0 | 0 to 0 | extracted array and OTA | met |
+| Residue error after trim, 1 Vpp | 4 mV | 3.37 mV (ss_cold, 85 C) | 0.05 to 3.37 mV | extracted array and OTA | met (stretch 2 mV missed) |
+| Residue error after trim, 2 Vpp | 4 mV | 3.37 mV (ss_cold, 85 C) | 0.07 to 3.37 mV | extracted array and OTA | met (stretch 2 mV missed) |
+| Residue error at the mid code before trim, 1 Vpp / 2 Vpp | reported | 1.16 / 1.23 mV (tt, -40 C) | 0.13 to 1.34 mV | extracted array and OTA | reported |
+| Flash threshold error, 1 Vpp | 40 mV | 1.16 mV (ss_cold) | 0.70 to 1.16 mV | schematic | met |
+| Flash threshold error, 2 Vpp | 60 mV | 2.95 mV (ss_cold) | 1.95 to 2.95 mV | schematic | met |
+| Flash threshold error, 10 mismatch samples, 1 Vpp | 40 mV | 17.4 mV (tt, sample 10) | 7.8 to 17.4 mV | schematic | met |
+| Flash threshold error, 10 mismatch samples, 2 Vpp | 60 mV | 23.7 mV (tt, sample 7) | 10.5 to 23.7 mV | schematic | met |
+| OTA phase margin, 1 Vpp and 2 Vpp, worst trim code | 60 deg | 80.3 deg (ff_hot) | 80.3 to 86.7 deg | extracted array and OTA | met |
+| OTA phase margin, drawn OTA (ota configuration) | 60 deg | @OTAPM@ | @OTAPMRANGE@ | extracted OTA | @OTAPMSTATUS@ |
+| CMFB phase margin, worst trim code | 60 deg | 68.2 deg (ss_cold) | 68.2 to 90.1 deg | extracted array and OTA | met |
+| Start-up from a supply ramp | 40 cycles | 8 cycles (ss_cold) | 7 to 8 cycles | extracted array and OTA | met |
+| SFDR, 2 Vpp, 9.0625 MHz, 64 samples | 66 dB | 77.2 dB (ff_hot) | 77.2 to 92.1 dB | extracted array and OTA | met (stretch 72 dB met) |
+| Input-referred noise, 2 Vpp, 85 C (estimate from .noise plus kT/C) | 250 uV | 219 uV (ff_hot) | 204 to 219 uV | extracted array and OTA | met |
+| Power, tt, converting | 3 mW | 1.69 mW | 1.69 mW | extracted array and OTA | met |
+| Capacitor ratio, drawn array (mdac_caps configuration) | 300 ppm | 0 ppm (every corner) | 0 ppm | extracted array | met |
+| Model SNDR and agreement, logic bench, reset test, flow | | not built | | | pending |
 
-The trim picks code @CODE@ (27 C, 1.8 V, with the one guard-band table of every process). The plot shows
+"Extracted array and OTA" means the whole stage as transistor schematics with the drawn capacitor array
+and OTA replaced by their extracted netlists (signoff prints such rows as "on the schematic", because the
+other blocks are not drawn). The flash rows run only undrawn blocks. The figures come from
+`signoff run signoff/rimscale.toml` and the two analog configurations of 2026-12-20.
+
+The trim picks code 2 at every corner (27 C, 1.8 V, with the one guard-band table of every process). The plot shows
 code and residue against the input for the ramp at tt (`make ramp`, extracted array and OTA):
 
 ![Ramp at tt](doc/ramp_tt.png)
@@ -178,7 +202,17 @@ LVS and extraction in their own configurations.
 
 ## Known limitations
 
-@LIMITS@
+- The clock generator, flash, switches and bias are schematics with estimated wire loads. Only the
+  capacitor array and the OTA are drawn.
+- At ff_hot 98 transistors still see 1.95 to 2.01 V in the device-stress run, most of them in the
+  latches (Design failures, "Device stress in the clock generator, the decode and the latches").
+- The guard-band table was characterised with the drawn array extracted but the OTA schematic.
+- The crossed-corner table predates the final OTA, reset and clock changes.
+- The whole CI takes about 300 CPU-min (48 min for the models configuration on 8 cores), more than the
+  200 CPU-min that a two-core machine allows within CI's time.
+- The model, the encoder's logic bench, its reset test and its flow are not built yet.
+
+Each of these is listed in `signoff/pending`.
 
 ## Layout of the project
 
