@@ -219,7 +219,13 @@ Review of the first cut
      - No residue run had mismatch. ``make review-mismatch`` runs the trim sequence at the mid code over
        10 fixed seeds at tt and splits each sample's error into an offset and a gain-like part.
      - ``make review-mismatch``
-     - @MISMATCH@
+     - At tt, mid code, drawn array and OTA extracted: the residue offset has a spread of 9.3 mV (sigma),
+       the same in both ranges within 0.1 mV, so it comes from the summing node. Input-referred that is
+       2.33 mV in the 1 Vpp range (mean -0.94 mV, largest -5.45 mV) and 4.68 mV in the 2 Vpp range
+       (mean -1.89 mV, largest -10.9 mV). The gain-like part is 0.34 to 0.91 mV. Nine of the ten
+       samples pass 4 mV of residue error, the worst 22.7 mV (seed 4); an earlier run on the first
+       resized OTA gave 5.6 mV sigma and 14.0 mV worst. The redundancy takes an offset of this size,
+       but it is listed in the pending list.
    * - R6 generated bench
      - minor
      - scripts/flash_bench.py now uses whole-word names and one short function a step. It writes the
@@ -234,7 +240,14 @@ Review of the first cut
        the strobe. A longer delay put the reset opening inside the latch regeneration, whose kick-back
        reached the MDAC sample (Design failures, "Latch kick-back on the MDAC sample").
      - ``make review-skew``: skew bench at every corner, tones bench at ss_cold
-     - @SKEW@
+     - Final circuit at tt: MDAC instant -0.32 ns (1 Vpp) and -0.22 ns (2 Vpp) after the fall of ph1e,
+       flash -0.14 and +0.11 ns, skew 0.18 and 0.33 ns, within 0.5 ns. The offset grid of that run was
+       0.25 ns, so the flash instant carries about 0.1 ns of quantisation; the bench now uses
+       0.125 ns. The runs at ss_cold and ff_hot on the final circuit timed out on a fully loaded
+       machine and are open in the pending list; with the longer reset delay that the kick-back ruled
+       out, ss_cold gave 0.22 ns. The whole-stage tones at ss_cold (9.0625 MHz in the 2 Vpp range, a
+       full-scale tone near Nyquist in the 1 Vpp range) gave no conversion outside the redundancy
+       and no wrong code before the reset fix, with 0.127 V and 0.071 V of residue margin left.
    * - R8 noise budget at the wrong corner
      - serious
      - The budget is worked at ff_hot, where the kit's low capacitance makes the estimate largest. The

@@ -2,9 +2,10 @@
 .subckt mdac_switches q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b ph1r2 ph1r2b
 + b1p b2p b3p b4p b1n b2n b3n b4n xp xn outp outn vrefp vrefn vcm vcmi vdd vss
 
-* Open the summing-node reset with the flash decision
-* The flash decides on the strobe, about 0.1 ns after ph1e falls, while the summing-node RC makes the
-* MDAC sample lead the switch opening by 0.4 to 0.5 ns, so the reset opens on ph1e delayed by about 0.4 ns.
+* Open the summing-node reset with the strobe
+* The summing-node RC makes the MDAC sample lead the switch opening, while the flash decides just after
+* the strobe, so the reset opens on its own copy of ph1e, four stages later, as the strobe rises. Opening
+* it later still puts the sample inside the latch regeneration, whose kick-back reaches the input lines.
 xdelay1n ph1e_d1 ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the rise is timed
 xdelay1p ph1e_d1 ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the four stages together open the reset with the strobe
 xdelay2n ph1e_d2 ph1e_d1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the third stage

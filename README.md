@@ -39,7 +39,7 @@ estimated wire loads.
 | Flash threshold error, 10 mismatch samples, 1 Vpp | 40 mV | 17.4 mV (tt, sample 10) | 7.8 to 17.4 mV | schematic | met |
 | Flash threshold error, 10 mismatch samples, 2 Vpp | 60 mV | 23.7 mV (tt, sample 7) | 10.5 to 23.7 mV | schematic | met |
 | OTA phase margin, 1 Vpp and 2 Vpp, worst trim code | 60 deg | 80.3 deg (ff_hot) | 80.3 to 86.7 deg | extracted array and OTA | met |
-| OTA phase margin, drawn OTA (ota configuration) | 60 deg | @OTAPM@ | @OTAPMRANGE@ | extracted OTA | @OTAPMSTATUS@ |
+| OTA phase margin, drawn OTA (ota configuration) | 60 deg | 79.8 deg (ff_hot) | 79.8 to 85.7 deg | extracted OTA | met |
 | CMFB phase margin, worst trim code | 60 deg | 68.2 deg (ss_cold) | 68.2 to 90.1 deg | extracted array and OTA | met |
 | Start-up from a supply ramp | 40 cycles | 8 cycles (ss_cold) | 7 to 8 cycles | extracted array and OTA | met |
 | SFDR, 2 Vpp, 9.0625 MHz, 64 samples | 66 dB | 77.2 dB (ff_hot) | 77.2 to 92.1 dB | extracted array and OTA | met (stretch 72 dB met) |
@@ -132,7 +132,9 @@ The times come from the clock bench (`make review-clock`, schematic, with the es
 flash, the MDAC and the next stage). The skew bench (`make review-skew`) measures where each part
 actually samples: it drives the whole stage with ramps of 50 mV/ns through threshold 4, reads the
 MDAC's instant from each residue and the flash's from the crossing offset at which latch 4 turns, on
-an offset grid of 0.125 ns, and averages rising and falling ramps. @SKEWTABLE@
+an offset grid of 0.125 ns, and averages rising and falling ramps. At tt (final circuit) the MDAC samples 0.32 ns (1 Vpp) and 0.22 ns (2 Vpp) before the fall of ph1e and
+the flash 0.14 ns before and 0.11 ns after it, 0.18 and 0.33 ns apart, within the 0.5 ns that the
+thresholds' tolerance allows for. The other corners are still to be measured on the final circuit.
 
 RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new reference share in that
 ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes the two ranges.
@@ -183,7 +185,12 @@ mismatch samples combine the flash's generators with other draws of the same lat
 ## Offset under mismatch
 
 The OTA's offset and the mismatch of the summing-node reset switches reach the residue multiplied by
-about 1/beta, about 5. @MISMATCHTEXT@ An offset shifts every residue alike, so the back end's redundancy
+about 1/beta, about 5. Over ten fixed-seed mismatch samples at tt (`make review-mismatch`, mid trim
+code, drawn array and OTA extracted) the residue offset has a standard deviation of 9.3 mV, which is
+2.33 mV at the input in the 1 Vpp range (mean -0.94 mV, largest -5.45 mV) and 4.68 mV in the 2 Vpp
+range (mean -1.89 mV, largest -10.9 mV). Nine of the ten samples have more than 4 mV of residue error,
+the worst 22.7 mV, almost all of it offset; the gain-like part stays below 0.91 mV. The residue rows
+of the specification are judged without mismatch. An offset shifts every residue alike, so the back end's redundancy
 takes it, but it uses part of the margin that the flash thresholds leave.
 
 ## Layout
