@@ -53,8 +53,9 @@ and OTA replaced by their extracted netlists (signoff prints such rows as "on th
 other blocks are not drawn). The flash rows run only undrawn blocks. The figures come from
 `signoff run signoff/rimscale.toml` and the two analog configurations of 2026-12-20.
 
-The trim picks code 2 at every corner (27 C, 1.8 V, with the one guard-band table of every process). The plot shows
-code and residue against the input for the ramp at tt (`make ramp`, extracted array and OTA):
+The trim picks code 2 at every corner (27 C, 1.8 V, with the one guard-band table of every process).
+The plot shows code and residue against the input for the ramp at tt, from the ramp record of that
+sign-off run (extracted array and OTA); `make ramp` makes it again:
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -132,9 +133,10 @@ The times come from the clock bench (`make review-clock`, schematic, with the es
 flash, the MDAC and the next stage). The skew bench (`make review-skew`) measures where each part
 actually samples: it drives the whole stage with ramps of 50 mV/ns through threshold 4, reads the
 MDAC's instant from each residue and the flash's from the crossing offset at which latch 4 turns, on
-an offset grid of 0.125 ns, and averages rising and falling ramps. At tt (final circuit) the MDAC samples 0.32 ns (1 Vpp) and 0.22 ns (2 Vpp) before the fall of ph1e and
-the flash 0.14 ns before and 0.11 ns after it, 0.18 and 0.33 ns apart, within the 0.5 ns that the
-thresholds' tolerance allows for. The other corners are still to be measured on the final circuit.
+an offset grid of 0.125 ns, and averages rising and falling ramps. At tt (final circuit, a run on a
+0.25 ns grid) the MDAC samples 0.32 ns (1 Vpp) and 0.22 ns (2 Vpp) before the fall of ph1e and the
+flash 0.14 ns before and 0.11 ns after it, 0.18 and 0.33 ns apart, within the 0.5 ns budget of the
+plan. The other corners are still to be measured on the final circuit.
 
 RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new reference share in that
 ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes the two ranges.
