@@ -245,9 +245,11 @@ Review of the first cut
        0.25 ns, so the flash instant carries about 0.1 ns of quantisation; the bench now uses
        0.125 ns. The runs at ss_cold and ff_hot on the final circuit timed out on a fully loaded
        machine and are open in the pending list; with the longer reset delay that the kick-back ruled
-       out, ss_cold gave 0.22 ns. The whole-stage tones at ss_cold (9.0625 MHz in the 2 Vpp range, a
-       full-scale tone near Nyquist in the 1 Vpp range) gave no conversion outside the redundancy
-       and no wrong code before the reset fix, with 0.127 V and 0.071 V of residue margin left.
+       out, ss_cold gave 0.22 ns. The whole-stage tones at ss_cold on the final circuit (9.0625 MHz at
+       -1 dBFS in the 2 Vpp range, 0.97 of full scale at 9.6875 MHz in the 1 Vpp range, 24 judged
+       conversions each) gave no conversion outside the redundancy and no wrong code; the largest
+       residues were 0.281 V and 0.438 V, so 0.219 V and 0.062 V of margin are left, and the MDAC's
+       aperture delay was -0.36 and -0.49 ns.
    * - R8 noise budget at the wrong corner
      - serious
      - The budget is worked at ff_hot, where the kit's low capacitance makes the estimate largest. The

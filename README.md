@@ -136,7 +136,9 @@ MDAC's instant from each residue and the flash's from the crossing offset at whi
 an offset grid of 0.125 ns, and averages rising and falling ramps. At tt (final circuit, a run on a
 0.25 ns grid) the MDAC samples 0.32 ns (1 Vpp) and 0.22 ns (2 Vpp) before the fall of ph1e and the
 flash 0.14 ns before and 0.11 ns after it, 0.18 and 0.33 ns apart, within the 0.5 ns budget of the
-plan. The other corners are still to be measured on the final circuit.
+plan. The other corners are still to be measured on the final circuit. On the whole stage at ss_cold
+the 9.0625 MHz tone in the 2 Vpp range and a full-scale tone near Nyquist in the 1 Vpp range gave no
+conversion outside the redundancy (largest residues 0.281 V and 0.438 V, `make review-skew`).
 
 RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new reference share in that
 ph2d and the MDAC the new gain in the ph1 that follows, so no conversion mixes the two ranges.
