@@ -281,7 +281,8 @@ Review of the first cut
        9.7, start-up 8.2 to 8.8, ac 8.2 to 10.6 and flash 2.5 to 3.2 CPU-min; the ota configuration
        adds about 22 CPU-min and the mdac_caps configuration under 1. The whole of CI is therefore near
        300 CPU-min against the 200 of the plan, and on a two-core machine it would need about 150 min,
-       over CI's 120. The two-core run was not made. Both are open in the pending list.
+       over CI's 120. A whole ``.ci/run`` on a clean clone took 61 min on 8 cores and 304 CPU-min
+       (exit 0). The two-core run was not made. Both are open in the pending list.
 
 Crossed corners
 ---------------
