@@ -7,10 +7,10 @@ XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=300 ad=87 as=87 pd=6
 XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=597 ad=173.1 as=173.1 pd=1195 ps=1195   $ 600 uA, 33 x the bias diode for a 2.5 ns loop with 1 pF units
 
 * Source the cascode branches
-XM4 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.6 ps=212.6   $ 105 uA, 0.16 V saturation for the upper swing
-XM5 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.6 ps=212.6   $ 105 uA, 0.16 V saturation for the upper swing
-XM6 outp vcp topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.6 ps=150.6   $ gm/gds 110 with 0.33 V left at 1.15 V out, ss_cold
-XM7 outn vcp topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.6 ps=150.6   $ gm/gds 110 with 0.33 V left at 1.15 V out, ss_cold
+XM4 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.6 ps=212.6   $ 105 uA, about 0.19 V saturation (ff_hot) for the upper swing
+XM5 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.6 ps=212.6   $ 105 uA, about 0.19 V saturation (ff_hot) for the upper swing
+XM6 outp vcp topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.6 ps=150.6   $ L 0.5, gm/gds near 95 at ff_hot, keeps the outputs above 1.15 V
+XM7 outn vcp topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.6 ps=150.6   $ L 0.5, gm/gds near 95 at ff_hot, keeps the outputs above 1.15 V
 
 * Cascode the folding nodes
 XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 L=2 W=80 ad=23.2 as=23.2 pd=160.6 ps=160.6   $ gm/gds 137 for the gain, 0.49 V drain-source at ff_hot
