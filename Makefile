@@ -103,3 +103,22 @@ review-mismatch: cosim layout
 review-skew: cosim layout
 	signoff sim $(CONFIG) skew --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) tones --corner ss_cold
+
+.PHONY: encoder-plot
+
+# routed encoder from the stock flow, and its picture
+ENCODER_FLOW := $(or $(TMPDIR),/tmp)/rimscale_encoder_flow
+
+encoder-plot:
+	rm -rf $(ENCODER_FLOW)
+	$(PYTHON) -m rimscale.flow --keep $(ENCODER_FLOW)
+	$(PYTHON) scripts/plot_routed.py $(ENCODER_FLOW)/results/sky130hd/encoder/base/6_final.gds doc/encoder_layout.png
+
+.PHONY: datasheet-plots
+
+# SFDR spectrum and noise contributors of the datasheet, each from its own run
+datasheet-plots: cosim layout
+	signoff sim $(CONFIG) sfdr --corner tt --out build/datasheet/sfdr
+	signoff sim $(CONFIG) noise --corner ff_hot --out build/datasheet/noise
+	$(PYTHON) scripts/plot_spectrum.py build/datasheet/sfdr/spec/sfdr/tt doc/sfdr_spectrum.png
+	$(PYTHON) scripts/plot_noise.py build/datasheet/noise/spec/noise/ff_hot* doc/noise_contributors.png

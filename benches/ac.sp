@@ -122,7 +122,7 @@ lhold_xp hold_xp_l hold_xp 1e6
 rhold_xn xn hold_xn_l 1e12
 lhold_xn hold_xn_l hold_xn 1e6
 
-* load the held values before the first clock edge, so that two cycles settle the transient
+* load the held values before the first clock edge, so that one cycle settles the transient
 vpreset preset 0 dc 0 pwl(0 1 3n 1 3.1n 0)
 spreset_cm xota.cmfb hold_cm preset 0 preset_switch
 spreset_xp xp hold_xp preset 0 preset_switch
@@ -179,6 +179,8 @@ foreach r 1 2
     alter rhold_xp resistance = 1m
     alter rhold_xn resistance = 1m
     op
+    let start_cm = (v(vresp) + v(vresn)) / 2
+    set start_cm = "$&start_cm"
     alter vhold_cm_set dc = v(xota.cmfb)
     alter vhold_x_cm dc = v(vcmi)
     alter vhold_x_follow dc = 0
@@ -186,32 +188,31 @@ foreach r 1 2
     alter vhold_cm_gain dc = 0
     alter vhold_x_gain dc = 0
 
-    * run two clocked cycles from that state with the holds open
+    * run one clocked cycle from that state with the holds open
+    * A second cycle moved the output common mode by 7 mV at most (ff_hot) and doubled the time.
     alter rhold_cm resistance = 1e12
     alter rhold_xp resistance = 1e12
     alter rhold_xn resistance = 1e12
-    tran 1n 105.3n
+    tran 1n 55.3n
     set tranplot = $curplot
 
-    * measure the end of each ph2
+    * measure the end of ph2
     * meas prints under its own name, so its output is discarded. A failed meas leaves the
     * sentinel set here, which the check below reports.
     let ocm = (v(vresp) + v(vresn)) / 2
-    let tran_cm1 = -1
     let tran_cm = -1
     let tran_outp = -1
     let tran_outn = -1
     let tran_cmfb = -1
     let tran_xp = -1
     let tran_xn = -1
-    meas tran tran_cm1 find ocm at=55.2n > /dev/null
-    meas tran tran_cm find ocm at=105.2n > /dev/null
-    meas tran tran_outp find v(vresp) at=105.2n > /dev/null
-    meas tran tran_outn find v(vresn) at=105.2n > /dev/null
-    meas tran tran_cmfb find v(xota.cmfb) at=105.2n > /dev/null
-    meas tran tran_xp find v(xp) at=105.2n > /dev/null
-    meas tran tran_xn find v(xn) at=105.2n > /dev/null
-    if tran_cm1 < 0 | tran_cm < 0 | tran_outp < 0 | tran_outn < 0 | tran_cmfb < 0 | tran_xp < 0 | tran_xn < 0
+    meas tran tran_cm find ocm at=55.2n > /dev/null
+    meas tran tran_outp find v(vresp) at=55.2n > /dev/null
+    meas tran tran_outn find v(vresn) at=55.2n > /dev/null
+    meas tran tran_cmfb find v(xota.cmfb) at=55.2n > /dev/null
+    meas tran tran_xp find v(xp) at=55.2n > /dev/null
+    meas tran tran_xn find v(xn) at=55.2n > /dev/null
+    if tran_cm < 0 | tran_outp < 0 | tran_outn < 0 | tran_cmfb < 0 | tran_xp < 0 | tran_xn < 0
       echo "Error: transient measure failed, range $r code $code"
       set failed = 1
     end
@@ -240,7 +241,7 @@ foreach r 1 2
     let cm_op = (v(vresp) + v(vresn)) / 2
     let cm_tran = {$tranplot}.tran_cm
     let cm_shift = abs(cm_op - cm_tran)
-    let settle = abs(cm_tran - {$tranplot}.tran_cm1) * 1000
+    let settle = abs(cm_tran - $start_cm) * 1000
     let hold_shift = (v(xota.cmfb) - {$tranplot}.tran_cmfb) * 1e6
     echo -n cm_tran_$r
     echo "vpp_code{$code}_v = $&cm_tran"

@@ -11,16 +11,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layers import LAYERS, PINS  # noqa: E402
 
 # device sizes from the schematic: model, W and L in um, fingers
+# Every finger is a device of its own in the extracted netlist that each stage run simulates, so the
+# fingers are wide (10 to 25 um): 236 narrow ones made the OTA the largest share of every transient.
 DEVICES = {
-    "XM1": ("pfet_01v8_lvt", 300, 0.5, 40),
-    "XM2": ("pfet_01v8_lvt", 300, 0.5, 40),
-    "XM3": ("pfet_01v8", 597, 1, 48),
-    "XM4": ("pfet_01v8", 106, 1, 12),
-    "XM5": ("pfet_01v8", 106, 1, 12),
-    "XM6": ("pfet_01v8", 75, 0.5, 12),
-    "XM7": ("pfet_01v8", 75, 0.5, 12),
-    "XM8": ("nfet_01v8", 80, 2, 8),
-    "XM9": ("nfet_01v8", 80, 2, 8),
+    "XM1": ("pfet_01v8_lvt", 300, 0.5, 24),
+    "XM2": ("pfet_01v8_lvt", 300, 0.5, 24),
+    "XM3": ("pfet_01v8", 597, 1, 24),
+    "XM4": ("pfet_01v8", 106, 1, 8),
+    "XM5": ("pfet_01v8", 106, 1, 8),
+    "XM6": ("pfet_01v8", 75, 0.5, 8),
+    "XM7": ("pfet_01v8", 75, 0.5, 8),
+    "XM8": ("nfet_01v8", 80, 2, 4),
+    "XM9": ("nfet_01v8", 80, 2, 4),
     "XM10": ("nfet_01v8", 55.5, 3, 4),
     "XM11": ("nfet_01v8", 55.5, 3, 4),
     "XM12": ("nfet_01v8", 27.75, 1.5, 4),

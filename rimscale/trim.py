@@ -15,6 +15,8 @@ GUARD_BAND_MV = (7.40, 4.29, 2.69, 1.39, 0.87, 0.89, 0.98, 3.44)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4
+# the code that every corner took in the sign-off runs of 2026-12-20
+FIRST_GUESS = 2
 FULL_SCALE = {0: 0.485, 1: 0.97}
 WARM_UP = 2
 
@@ -47,8 +49,11 @@ def residue_errors(folder, header_text, netlist, code, vdd, name):
     return errors, current
 
 
-def search(folder, header_path, netlist):
-    """Lowest code whose error in both ranges meets the limit less its guard band, at 27 C and 1.8 V."""
+def search(folder, header_path, netlist, results=None):
+    """Lowest code whose error in both ranges meets the limit less its guard band, at 27 C and 1.8 V.
+
+    The errors of each code tried go into results, where given.
+    """
     bands = GUARD_BAND_MV
     if len(bands) != 8 or min(bands) < 0:
         raise stage.SimulationError(f"the guard-band table needs eight bands of at least 0 mV, not {bands}")
@@ -59,27 +64,43 @@ def search(folder, header_path, netlist):
         if code not in tried:
             errors, _ = residue_errors(folder, header_text, netlist, code, SEARCH_VDD, f"search_code{code}")
             tried[code] = max(errors.values())
+            if results is not None:
+                results[code] = errors
             print(f"search: code {code}: {tried[code]:.3f} mV against {LIMIT_MV - bands[code]:.2f} mV", flush=True)
         return tried[code]
 
-    low, high = 0, 7
-    while low < high:
-        middle = (low + high) // 2
-        if worst(middle) <= LIMIT_MV - bands[middle]:
-            high = middle
-        else:
-            low = middle + 1
-    return low, tried
+    def passes(code):
+        return worst(code) <= LIMIT_MV - bands[code]
+
+    # Step from the usual code, down while the next code passes, or up until one passes. The error
+    # falls as the code rises, so this finds the lowest passing code, in two runs where the first guess
+    # is right. Code 7 is taken without a run when every lower code fails, and the rows judge it.
+    code = FIRST_GUESS
+    if passes(code):
+        while code > 0 and passes(code - 1):
+            code -= 1
+    else:
+        code += 1
+        while code < 7 and not passes(code):
+            code += 1
+    return code, tried
 
 
 def main():
     try:
         folder, header_path, netlist = stage.environment()
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        code, _ = search(folder, header_path, netlist)
+        searched = {}
+        code, _ = search(folder, header_path, netlist, searched)
+
+        # Reuse a search run where the row's conditions are the search's own
+        if (temp, vdd) != (SEARCH_TEMP, SEARCH_VDD):
+            searched = {}
         header_text = stage.header(header_path)
-        trimmed, _ = residue_errors(folder, header_text, netlist, code, vdd, "row_trimmed")
-        mid = trimmed if code == MID_CODE else residue_errors(folder, header_text, netlist, MID_CODE, vdd, "row_mid")[0]
+        for wanted, name in ((code, "row_trimmed"), (MID_CODE, "row_mid")):
+            if wanted not in searched:
+                searched[wanted] = residue_errors(folder, header_text, netlist, wanted, vdd, name)[0]
+        trimmed, mid = searched[code], searched[MID_CODE]
     except (stage.SimulationError, KeyError) as error:
         print(f"error: trim: {error}", file=sys.stderr)
         return 1

@@ -55,6 +55,23 @@ def test_search_uses_each_code_own_guard_band(monkeypatch):
     assert trim.search("folder", "header", "netlist")[0] == 3
 
 
+def test_search_reaches_both_ends_of_the_codes(monkeypatch):
+    print("every code passes, then none does, then the first guess is right")
+    monkeypatch.setattr(trim, "GUARD_BAND_MV", (1.0,) * 8)
+    monkeypatch.setattr(stage, "header", lambda path, temp=None, vdd=None: "")
+    for errors, wanted, runs in ((0.5, 0, 3), (9.0, 7, 5), (None, trim.FIRST_GUESS, 2)):
+        asked = []
+
+        def fake(folder, header_text, netlist, code, vdd, name, errors=errors):
+            asked.append(code)
+            value = errors if errors is not None else (2.0 if code >= trim.FIRST_GUESS else 6.0)
+            return {0: value, 1: value}, 1e-3
+
+        monkeypatch.setattr(trim, "residue_errors", fake)
+        assert trim.search("folder", "header", "netlist")[0] == wanted
+        assert len(asked) == runs
+
+
 def test_search_fails_on_a_garbled_guard_band_table(monkeypatch):
     print("a table of seven bands, and one with a negative band")
     for table in ((1.0,) * 7, (1.0,) * 7 + (-0.5,)):
