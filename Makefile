@@ -122,3 +122,10 @@ datasheet-plots: cosim layout
 	signoff sim $(CONFIG) noise --corner ff_hot --out build/datasheet/noise
 	$(PYTHON) scripts/plot_spectrum.py build/datasheet/sfdr/spec/sfdr/tt doc/sfdr_spectrum.png
 	$(PYTHON) scripts/plot_noise.py build/datasheet/noise/spec/noise/ff_hot* doc/noise_contributors.png
+
+.PHONY: model-plot
+
+# SNDR of the stage model against input level, from a model run of its own
+model-plot: cosim layout
+	signoff sim $(CONFIG) model --corner tt --out build/datasheet/model
+	$(PYTHON) scripts/plot_model_sndr.py build/datasheet/model/spec/model/tt doc/model_sndr.png

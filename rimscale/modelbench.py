@@ -469,10 +469,19 @@ def agreement(stage_model, records):
     return worst, errors
 
 
-def sndr(stage_model):
+def tone(amplitude=AMPLITUDE):
+    """The coherent input record, differential volts peak."""
     number = np.arange(RECORD)
-    vin = AMPLITUDE * np.sin(2 * math.pi * SIGNAL_BIN * number / RECORD + PHASE)
-    return model.sndr_db(stage_model.convert(vin, 1), SIGNAL_BIN)
+    return amplitude * np.sin(2 * math.pi * SIGNAL_BIN * number / RECORD + PHASE)
+
+
+def sndr(stage_model, amplitude=AMPLITUDE, range_used=1):
+    return model.sndr_db(stage_model.convert(tone(amplitude), range_used), SIGNAL_BIN)
+
+
+def drawn_model(figures, array):
+    """The stage with the model's mismatch and noise draw, from figures as the bench prints them."""
+    return model.Stage(model.StageParameters.from_figures(figures), array, seed=MODEL_SEED)
 
 
 def capacitor_figures(array, unit):
@@ -531,7 +540,7 @@ def main():
         parameters = model.StageParameters.from_figures(figures)
         worst, errors = agreement(model.Stage(parameters, array), records)
         worst_bare, _ = agreement(model.Stage(parameters, array, static=False), records)
-        drawn = model.Stage(parameters, array, seed=MODEL_SEED)
+        drawn = drawn_model(figures, array)
         figures["sndr_db"] = sndr(drawn)
     except (stage.SimulationError, MeasureError, model.ModelError, KeyError, ValueError, np.linalg.LinAlgError) as error:
         print(f"error: model: {error}", file=sys.stderr)
