@@ -267,3 +267,20 @@ At ss_cold the first judged conversions of the 64-sample tone were 10 mV off, al
 the common-mode loop and the bias nodes still settled from the bench's operating point, and the SFDR
 read 59.6 dB with its largest spur at half the sampling rate. Later conversions were within 1.2 mV. The
 sfdr bench now skips eight conversions instead of three.
+
+CI time with the drawn core
+---------------------------
+
+Once every transient simulated the extracted array and OTA, the sign-off run of the models
+configuration took 273 CPU-min against the 200 that the whole CI may take. The OTA was the cause more
+than the parasitics: it was drawn with 236 fingers of 6 to 12 um, and every finger is a device of its own
+in the extracted netlist, so the OTA was 236 of the 616 transistors that each time point evaluates. It
+is now drawn with fingers of 10 to 25 um (154 devices with the dummies), with the same widths, lengths
+and matching, and its own configuration still passes DRC, LVS and the phase-margin row (79.7 to
+85.9 degrees). Each stage transient now uses KLU with a 1 ns step ceiling, which took the trim sequence
+at tt from 88 to 52 s of CPU; its residues moved by less than 0.03 mV against Sparse with a 0.2 ns
+ceiling, and gear integration, tried as well, took 112 s. KLU made the ac bench slower, because its
+held operating points took seven times as long, so that bench keeps Sparse and now runs one clocked
+cycle before each AC analysis instead of two (a second cycle moved the output common mode by 7 mV at
+most). The trim search starts at code 2 and steps down or up from there, which finds the same lowest
+passing code in two runs where the first guess holds.

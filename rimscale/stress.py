@@ -24,6 +24,7 @@ PAIRS = (("gate_source", "gs"), ("gate_drain", "gd"), ("drain_source", "ds"))
 TABLE = "stress.csv"
 RECORD = "stress.raw"
 SAVES_PER_LINE = 20
+INTEGRATION = ".option method=gear"
 
 
 @dataclass(frozen=True)
@@ -233,7 +234,9 @@ def deck(name, header_text, netlist, nets, values, ranges):
     fixture = fixture.replace("$ROOT/build/cosim/encoder.vvp", "./encoder.vvp")
     stop = stage.sample_time(len(values) - 1) + 29e-9
     saves = sorted(nets)
-    lines = [f"* {name}", header_text, f'.include "{netlist}"', fixture]
+    # Integrate with gear. The trapezoidal rule rings for a few points after the fast latch and decode edges
+    # at the default step, by up to 0.1 V, and the limit would count that ringing as device voltage.
+    lines = [f"* {name}", header_text, INTEGRATION, f'.include "{netlist}"', fixture]
     lines += [f'.include "{stage.ROOT / level}"' for level in stage.LEVELS] + stage.STAGE
     lines += [stage.trim_parameters(trim.MID_CODE), *stage.input_source(values), stage.range_source(ranges)]
     lines += [f".tran 0.2n {stop * 1e9:.1f}n", ".control"]

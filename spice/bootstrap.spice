@@ -17,6 +17,7 @@ xprime bottom ph vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4
 xstart pgate ph bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice xpgoff, so xpass starts early in the ph edge
 xfollow pgate gate bottom vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps pgate at vin, so xpass sees no more than the boost
 xpgoff pgate ph vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens xpass in the off phase, small
+xcpg pgate vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ about 5 fF against the kick of the rising ph, more delays xpass and loses boost through xcharge
 
 * Discharge the gate
 xshield gate vdd mid vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at vdd, eight times xoff, lvt so mid stays within 1.95 V of the falling gate (ss)

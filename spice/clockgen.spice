@@ -18,7 +18,7 @@ xnor1p2 n1 p2late n1s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=
 xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the ph1e output stage
 xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast rise, since ph1e falls on it
 xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sharp fall into the strobe gate, the reset delay and the wire
-xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rise only ends ph2, so smaller than balanced
+xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rise only ends ph2, slow enough to kick d0a and the reset delay within 45 mV
 
 * strobe: rises as ph1e falls, falls once ph2e has fallen, so the DAC holds while the next stage samples
 xstrn1 strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall at the start of ph1
@@ -34,7 +34,7 @@ xstrsc vss strs vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 
 
 * phase 1, delayed from ph1e
 * The bootstraps open on the fall of ph1 and kick the input, while the generators still track it,
-* so ph1 falls only after the latches have decided (1.05 ns after the strobe at ss with 1 mV).
+* so ph1 falls only after the latches have decided (1.26 ns after the strobe at ss with 1 mV).
 * The delay stages use moderate lengths with MOS loads rather than 1 um channels, because a weakly driven
 * long-channel stage lets a fast input edge kick its output about 0.4 V beyond the rails through its own gate.
 xd0an d0a ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate length with a MOS load, ph1 waits for the latest latch decision
@@ -47,9 +47,9 @@ xd0bcn vss d0b vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.0 ad=0.29 as=0.29 pd=2.
 xd0bcp vdd d0b vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs with xd0bcn
 xd1n1 d1a d0b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the d1b stage
 xd1p1 d1a d0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
-xd1n2 d1b d1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the ph1b stage, fanout of six
+xd1n2 d1b d1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 ps later fall of ph1, which lost the generator pfets from ph1b
 xd1p2 d1b d1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
-xph1bn ph1b d1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 1.1 pF of generator and switch pfet gates
+xph1bn ph1b d1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ booster, OTA and switch gates, about 0.3 pF since the generators take ph1g
 xph1bp ph1b d1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ balanced edges
 xph1n ph1 ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four boosters, twelve generators and the wire, 0.5 pF
 xph1p ph1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ balanced edges
@@ -83,8 +83,8 @@ xph2n ph2 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.
 xph2p ph2 ph2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ balanced edges
 
 * non-overlap lag of ph2
-xl2an l2a ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the rise of l2a is timed
-xl2ap l2a ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ rise of l2a times the non-overlap at the rise of ph1
+xl2an l2a ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the rise of l2a is timed, short so ph2 kicks l2a less
+xl2ap l2a ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ rise of l2a times the non-overlap at the rise of ph1, short as xl2an
 xl2acn vss l2a vss vss sky130_fd_pr__nfet_01v8 L=0.85 W=0.85 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ MOS load slows l2a, so p2late takes a small kick
 xl2acp vdd l2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.85 W=0.85 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ pairs with xl2acn
 xl2bn p2late l2a vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fall of p2late keeps 0.3 ns of non-overlap at ff
@@ -115,7 +115,7 @@ xdnank dds l2a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd
 xdpan1 ph2db p2late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise of ph2db ends the reference phase
 xdpan2 ph2db ddd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xph2dn ph2d ph2db vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve generators' reset and reference switches
-xph2dp ph2d ph2db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
+xph2dp ph2d ph2db vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slow rise, the generator resets step the held latch inputs gently
 
 * range register, clocked on the rise of ph2
 xm1n range ph2b ma vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master input gate, minimum
@@ -155,6 +155,7 @@ xrqp range_q range_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58
 xr1an ph1r1b ph1 r1s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack, ph1r1b drives switch pfets
 xr1bn r1s range_qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
 xr1kn r1s ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds r1s at vss in ph2, when the range register switches
+xr1dn r1s ph1 r1s vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy, takes back the charge xr1kn leaves as ph1 rises
 xr1ap ph1r1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr1bp ph1r1b range_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr1n ph1r1 ph1r1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two boosters and 24 generator groups
@@ -162,6 +163,7 @@ xr1p ph1r1 ph1r1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=
 xr2an ph1r2b ph1 r2s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
 xr2bn r2s range_q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
 xr2kn r2s ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds r2s at vss in ph2, when the range register switches
+xr2dn r2s ph1 r2s vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy, as xr1dn
 xr2ap ph1r2b ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr2bp ph1r2b range_q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr2n ph1r2 ph1r2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MDAC vcm switches and 24 generator groups

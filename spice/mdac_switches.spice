@@ -30,7 +30,8 @@ xplus1n0 dac1_plus_n ph2 xplus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.1
 xplus1n1 xplus1_s0 q1 xplus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xplus1n2 xplus1_s1 q4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xplus1k0 xplus1_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
-xplus1k1 xplus1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
+xplus1k1 xplus1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ s1 floats in ph2 when both latches are low, so its hold is wider and has a dummy
+xplus1d1 xplus1_s1 ph2 xplus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, takes back the charge xplus1k1 leaves as ph2 rises
 xplus1p0 dac1_plus_n q1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xplus1p1 dac1_plus_n q4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xplus1p2 dac1_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -42,7 +43,8 @@ xminus1n0 dac1_minus_n ph2 xminus1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=
 xminus1n1 xminus1_s0 qb1 xminus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xminus1n2 xminus1_s1 qb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xminus1k0 xminus1_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
-xminus1k1 xminus1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
+xminus1k1 xminus1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ s1 floats in ph2 when both latches are low, so its hold is wider and has a dummy
+xminus1d1 xminus1_s1 ph2 xminus1_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, takes back the charge xminus1k1 leaves as ph2 rises
 xminus1p0 dac1_minus_n qb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xminus1p1 dac1_minus_n qb4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xminus1p2 dac1_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -57,6 +59,7 @@ xzero1n2 xzero1_s1 qb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=
 xzero1n3 xzero1_s0 qb1 xzero1_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
 xzero1n4 xzero1_s2 q4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
 xzero1k0 xzero1_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latches reset
+xzero1d0 xzero1_s0 ph2 xzero1_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, takes back the charge xzero1k0 leaves as ph2 rises
 xzero1k1 xzero1_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero1k2 xzero1_s2 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero1p0 dac1_zero_pre ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the switch off, small
@@ -85,7 +88,8 @@ xplus2n0 dac2_plus_n ph2 xplus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.1
 xplus2n1 xplus2_s0 q2 xplus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xplus2n2 xplus2_s1 q5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xplus2k0 xplus2_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
-xplus2k1 xplus2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
+xplus2k1 xplus2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ s1 floats in ph2 when both latches are low, so its hold is wider and has a dummy
+xplus2d1 xplus2_s1 ph2 xplus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, takes back the charge xplus2k1 leaves as ph2 rises
 xplus2p0 dac2_plus_n q2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xplus2p1 dac2_plus_n q5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xplus2p2 dac2_plus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -97,7 +101,8 @@ xminus2n0 dac2_minus_n ph2 xminus2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=
 xminus2n1 xminus2_s0 qb2 xminus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xminus2n2 xminus2_s1 qb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as above
 xminus2k0 xminus2_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ holds the stack at vss while the latches reset, small against its own kick as ph2 rises
-xminus2k1 xminus2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ same as above
+xminus2k1 xminus2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ s1 floats in ph2 when both latches are low, so its hold is wider and has a dummy
+xminus2d1 xminus2_s1 ph2 xminus2_s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, takes back the charge xminus2k1 leaves as ph2 rises
 xminus2p0 dac2_minus_n qb2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the switch off, small
 xminus2p1 dac2_minus_n qb5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
 xminus2p2 dac2_minus_n ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as above
@@ -112,6 +117,7 @@ xzero2n2 xzero2_s1 qb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=
 xzero2n3 xzero2_s0 qb2 xzero2_s2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
 xzero2n4 xzero2_s2 q5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
 xzero2k0 xzero2_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latches reset
+xzero2d0 xzero2_s0 ph2 xzero2_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, takes back the charge xzero2k0 leaves as ph2 rises
 xzero2k1 xzero2_s1 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero2k2 xzero2_s2 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as above
 xzero2p0 dac2_zero_pre ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the switch off, small
@@ -148,6 +154,7 @@ xminusinv3p dac3_minus dac3_minus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 a
 xzero3n0 dac3_zero_pre ph2 xzero3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small, ph2 on top
 xzero3n1 xzero3_s0 q3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
 xzero3k0 xzero3_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latch resets
+xzero3d0 xzero3_s0 ph2 xzero3_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, takes back the charge xzero3k0 leaves as ph2 rises
 xzero3n2 dac3_zero_pre ph1r2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, smaller
 xzero3p0 xzero3_s1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the switch off, small
 xzero3p1 xzero3_s1 q3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
@@ -178,6 +185,7 @@ xplusinv4p dac4_plus dac4_plus_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0
 xzero4n0 dac4_zero_pre ph2 xzero4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives one inverter, small, ph2 on top
 xzero4n1 xzero4_s0 qb6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above
 xzero4k0 xzero4_s0 ph2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack at vss while the latch resets
+xzero4d0 xzero4_s0 ph2 xzero4_s0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, takes back the charge xzero4k0 leaves as ph2 rises
 xzero4n2 dac4_zero_pre ph1r2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, smaller
 xzero4p0 xzero4_s1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ turns the switch off, small
 xzero4p1 xzero4_s1 qb6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as above

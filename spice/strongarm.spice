@@ -26,15 +26,24 @@ XMKB db strobeb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 p
 * buffer the outputs
 XMQ1P qn xb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light load on xb
 XMQ1N qn xb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on xb
-XMQ2P q qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF decode and bridge
-XMQ2N q qn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 30 fF decode and bridge
+XMQ2P q qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF decode and bridge, and holds q within 40 mV when the decode stacks switch on ph2
+XMQ2N q qn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as XMQ2P
 XMB1P qbn xa vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light load on xa
 XMB1N qbn xa vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on xa
-XMB2P qb qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 30 fF decode and bridge
-XMB2N qb qbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 30 fF decode and bridge
+XMB2P qb qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XMQ2P
+XMB2N qb qbn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as XMQ2P
 XMCQNN vss qn vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ load slows qn, so the output stage kicks its own output less
 XMCQNP vdd qn vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pairs with XMCQNN
 XMCQBNN vss qbn vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ load slows qbn, so the output stage kicks its own output less
 XMCQBNP vdd qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pairs with XMCQBNN
+
+* keep xa and xb above vss
+* As strobe rises, the reset nfets leave their channel charge on xa and xb, and the winning side then pulls the
+* losing side below vss through the cross-coupled gates. The dummies put back a little more charge than the
+* resets leave. As strobe falls, the falling side pulls the other below vss through XMPA or XMPB, so XMEQ joins
+* xa and xb before the resets turn on.
+XMDA xa strobe xa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, minimum size, takes about 80 ps more to decide at ss
+XMDB xb strobe xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMDA
+XMEQ xa strobe xb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the reset dip within 35 mV, off while strobe is high
 
 .ends

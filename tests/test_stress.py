@@ -1,5 +1,7 @@
 """Tests of the device stress run"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -198,3 +200,15 @@ def test_common_mode_is_read_before_each_sample():
     assert levels == pytest.approx([0.9, 0.6, 0.6])
     with pytest.raises(MeasureError, match="lacks"):
         stress.common_mode({"time": time, "vresp": positive}, 3)
+
+
+def test_deck_integrates_with_gear():
+    print("the stress deck sets gear after the corner header and ahead of the transient")
+    values, ranges = stress.sequence()
+    header = "* ff_hot\n.option seed=1 reltol=1e-3\n.temp 85"
+    lines = stress.deck("stress", header, "cells.spice", {"vdd", "xdut.ph1"}, values, ranges).split("\n")
+    gear = [number for number, line in enumerate(lines) if re.search(r"(?i)\bmethod\s*=", line)]
+    assert [lines[number] for number in gear] == [".option method=gear"]
+    analysis = next(number for number, line in enumerate(lines) if line.startswith(".tran"))
+    assert lines.index(".option seed=1 reltol=1e-3") < gear[0] < analysis
+    assert "save v(vdd) v(xdut.ph1)" in lines

@@ -167,6 +167,9 @@ extracted and OTA schematic) and is kept in `rimscale/trim.py`.
 | ac | deck | amplify configuration held at its clocked operating point, every trim code, both ranges | differential and common-mode phase margin |
 | noise | deck | the same held configuration, .noise from 1 kHz to 10 GHz, plus sampled kT/C with the sampling capacitor read from the drawn array | input-referred noise estimate and its parts |
 | ratio | deck (mdac_caps) | the drawn array alone, each bottom plate driven in turn | each capacitor, bottom plate to summing node, and the largest difference from Cf in ppm |
+| model | command | the amplify configuration, one MDAC run with longer amplify phases, the flash level, eight seeded latches and the trim sequence on transistors, then the model of rimscale/model.py | every parameter taken, the model's SNDR over 8192 coherent samples, and its agreement with the transistors with and without the static term |
+| logic | command, no corners | the encoder in Icarus against the model's encoding over all 64 words in both ranges, and a reset test | failures, reset_unknowns |
+| flow | command, no corners | the encoder through the stock OpenROAD flow on sky130hd at 50 ns, then OpenSTA at the slow and fast corners with a 5% derate | violations, worst slack at each corner |
 
 Review runs, outside CI:
 
@@ -178,6 +181,7 @@ Review runs, outside CI:
 | `make review-stress` | largest gate-source, gate-drain and drain-source voltage of every transistor at ff_hot and ss_cold |
 | `make review-crossings` | each block's shortest bench at the crossed corners of review/crossings.toml |
 | `make review-switches`, `review-clock`, `review-alternating`, `review-flash` | switch resistances, clock times, alternating residues, latch decision times |
+| `make datasheet-plots`, `model-plot`, `encoder-plot`, `layout-plots` | the datasheet's curves and pictures, each from a run of its own |
 
 The trim and sfdr benches run the MDAC without the flash because a whole-stage run costs about 20 s of
 CPU a conversion. Their latch decisions come from ideal thresholds, which the redundancy makes
