@@ -37,7 +37,7 @@ test:
 ramp: deps cosim layout
 	signoff sim $(CONFIG) ramp --corner $(CORNER)
 	$(PYTHON) scripts/plot_ramp.py build/signoff/rimscale.sim.ramp/spec/ramp/$(CORNER)/ramp.txt doc/ramp_$(CORNER).png \
-	    --title "rimscale ramp, $(CORNER), schematic"
+	    --title "rimscale ramp, $(CORNER), extracted array and OTA"
 
 # flash bench deck from its generator
 benches/flash.sp: scripts/flash_bench.py
@@ -129,3 +129,15 @@ datasheet-plots: cosim layout
 model-plot: cosim layout
 	signoff sim $(CONFIG) model --corner tt --out build/datasheet/model
 	$(PYTHON) scripts/plot_model_sndr.py build/datasheet/model/spec/model/tt doc/model_sndr.png
+
+.PHONY: signoff-plots
+
+# the datasheet's curves and results table from the records of the last sign-off run
+SIGNOFF_RUNS ?= build/signoff
+signoff-plots:
+	$(PYTHON) scripts/plot_ramp.py $(SIGNOFF_RUNS)/rimscale/spec/ramp/tt/ramp.txt doc/ramp_tt.png \
+	    --title "rimscale ramp, tt, sign-off run, extracted array and OTA"
+	$(PYTHON) scripts/plot_spectrum.py $(SIGNOFF_RUNS)/rimscale/spec/sfdr/tt doc/sfdr_spectrum.png
+	$(PYTHON) scripts/plot_noise.py $(SIGNOFF_RUNS)/rimscale/spec/noise/ff_hot* doc/noise_contributors.png
+	$(PYTHON) scripts/plot_model_sndr.py $(SIGNOFF_RUNS)/rimscale/spec/model/tt doc/model_sndr.png
+	$(PYTHON) scripts/results_table.py --folder $(SIGNOFF_RUNS) --format rst --output doc/results.rst

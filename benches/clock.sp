@@ -11,8 +11,8 @@ xclock clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q ran
 + ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen
 
 * estimated loads of the flash, MDAC and next stage
-cload_ph1 ph1 0 0.5p
-cload_ph1b ph1b 0 1.1p
+cload_ph1 ph1 0 0.54p
+cload_ph1b ph1b 0 0.3p
 cload_ph1e ph1e 0 0.06p
 cload_ph2 ph2 0 0.15p
 cload_ph2b ph2b 0 0.05p

@@ -19,7 +19,7 @@ def main():
     parser.add_argument("record", help="ramp.txt of a ramp run")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--title", default="rimscale ramp, tt, schematic")
+    parser.add_argument("--title", default="rimscale ramp, tt, extracted array and OTA")
     args = parser.parse_args()
     try:
         records = conversions(read_table(args.record, COLUMNS), args.vdd, skip=WARM_UP)
