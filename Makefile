@@ -112,7 +112,7 @@ ENCODER_FLOW := $(or $(TMPDIR),/tmp)/rimscale_encoder_flow
 encoder-plot:
 	rm -rf $(ENCODER_FLOW)
 	$(PYTHON) -m rimscale.flow --keep $(ENCODER_FLOW)
-	$(PYTHON) scripts/plot_routed.py $(ENCODER_FLOW)/results/sky130hd/encoder/base/6_final.gds doc/encoder_layout.png
+	$(PYTHON) scripts/plot_layout.py --small $(ENCODER_FLOW)/results/sky130hd/encoder/base/6_final.gds doc/encoder_layout.png
 
 .PHONY: datasheet-plots
 

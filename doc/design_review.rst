@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They
 worked concrete cases through it by hand and reported only faults that they could show. The plan was
 then fixed, and every fix below is in the first cut of the circuits. A second reading of the plan gave
-four more cases (S1 to S4), and the review of the first cut gave R1 to R10 (R11 belongs to the model,
-which is not built yet). Each row names the run that covers it and what that run shows today: a make
+four more cases (S1 to S4), and the review of the first cut gave R1 to R11. Each row names the run that covers it and what that run shows today: a make
 target where one is named, otherwise the CI sign-off run (``signoff run signoff/rimscale.toml``) of
 2026-12-20. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
 figures of R1 to R10 come from the current circuit, simulated with the drawn capacitor array and OTA
@@ -94,25 +93,29 @@ Findings
        80.4 dB. At ss_cold the largest spur is in bin 31.
    * - DR9 model gaps
      - serious
-     - The model lacked charge injection, switch and reference terms. It will take a static offset and
-       gain error from a long-ph2 MDAC run and tau and slew from a closed-loop step.
-     - model_agreement at every corner
-     - Not built yet: the model is listed in the pending list.
+     - The model lacked charge injection, switch and reference terms. It takes a static offset and gain
+       error per range from an MDAC run with a 20 ns longer amplify phase, and tau and slew from the
+       closed-loop steps of the same run.
+     - model_agreement at every corner, printed with and without the static term
+     - CI run of 2026-12-20: the model agrees with the transistors within 0.034 mV (tt), 0.042 mV
+       (ff_hot) and 0.304 mV (ss_cold), and within 1.88, 1.44 and 2.39 mV without the static term, which
+       would miss the 1 mV row. At ss_cold the settling fit is the largest term.
    * - DR10 CI time
      - serious
      - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
        at short benches, and transients start from an initial condition on the common-mode loop.
      - CPU time of each run, read from its log
-     - ``make review-cpu`` after the last CI run: 111 CPU-min of simulation in all, and the whole CI run
-       took 114 CPU-min and 20 minutes on 8 cores. The ramp (6.8 to 7.0 against 6 min), start-up (4.4
-       to 4.7 against 2 min) and the ac deck (2.2 and 2.5 against 2 min at tt and ss_cold) are over the
-       plan's table, and every other run is within it.
+     - See R10: the whole CI took 138.5 CPU-min and 75.5 min on two cores, every fault included but the
+       swapped reference unit's three flash runs (about 5 CPU-min), whose patch was then regenerated.
    * - DR11 bubble rule
      - minor
-     - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones.
-     - logic bench over all 64 words in both ranges
-     - The encoder counts ones (rtl/encoder.sv), and the ramp checks every code against the ones count of
-       T. The logic bench is not built yet and is listed in the pending list.
+     - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones, and
+       the model encodes the same way (coarse_code in rimscale/model.py).
+     - logic bench over all 64 words in both ranges; planted fault majority_vote
+     - CI run of 2026-12-20: no vector disagrees over the 128 conversions, and no output is unknown
+       after reset. The planted majority vote differs from the ones count on 51 of the 64 words (the
+       34 of this row counted the ones of the corrected word; the planted rule encodes the position
+       of its transition) and fails the logic row.
    * - DR12 noise margin
      - minor
      - The estimate came close to the limit at ff_hot, and the contributors and band were not fixed. The
@@ -140,7 +143,8 @@ Findings
      - An encoder that registers T and RANGE together flags the conversion at a range change with the
        next range. rimscale exports RANGE_Q, the encoder registers on the rise of CLK and delays RANGE_Q
        by one conversion, and the ramp counts wrong flags.
-     - ramp bench (failures_flag_1vpp, failures_flag_2vpp); logic bench once built
+     - ramp bench (failures_flag_1vpp, failures_flag_2vpp); logic bench, with RANGE_Q changed between
+       consecutive words
      - No wrong flag at any corner. The ramp found a double clock edge in the encoder bridge on a
        range change inside ph1, which is fixed (Design failures, "Encoder flag one conversion early after a range change").
    * - S3 next-stage sampling phase
@@ -181,51 +185,58 @@ Review of the first cut
        its gate, the pair is 300 um by 0.5 um, and every OTA current is 1.5 times the first cut's to keep
        the settling with the larger load.
      - noise_2vpp at 85 C on every corner (noise bench)
-     - At 85 C: 208.6 uV at tt, 203.7 uV at ss_cold and 219.3 uV at ff_hot against 250 uV (sampled kT/C
-       108.6 to 124.6 uV, amplify phase 172.3 to 180.5 uV; summing-node load besides the capacitors
-       0.68 to 0.72 pF). The drawn OTA is simulated finger by finger, so .noise lists each finger on its
-       own; on the schematic OTA at ff_hot each sink half gave about 125 uV and each input device
-       127 uV at the output, now about equal.
+     - CI run of 2026-12-20, at 85 C: 209.0 uV at tt, 204.1 uV at ss_cold and 220.0 uV at ff_hot against
+       250 uV (sampled kT/C 108.5 to 124.5 uV, amplify phase 172.8 to 181.4 uV; summing-node load
+       besides the capacitors 0.67 to 0.71 pF). At ff_hot the largest contributors at the output are
+       the common-mode sink halves, the input pair and the folding sinks, about 116 to 130 uV each
+       (make datasheet-plots).
    * - R2 trim reads the process
      - serious
      - The search took its guard bands from the process of the run, which a tester cannot know. One table,
        the largest drift of each code over tt, ss_cold and ff_hot, now serves every part.
      - ``make review-guardband``; residue rows at three temperatures on every corner
-     - The guard-band run (drawn array extracted, OTA schematic) gives 7.40, 4.29, 2.69, 1.39, 0.87,
-       0.89, 0.98 and 3.44 mV for codes 0 to 7, the table in rimscale/trim.py. The trim picks code 2 at every corner, and the residue rows meet 4 mV at every corner and
-       temperature, worst 3.37 mV (both ranges) at ss_cold and 85 C; 0.05 mV at tt, 27 C. The table
-       has not been characterised again on the extracted OTA (pending list).
+     - The guard-band run of 2026-12-20 (drawn array and OTA extracted) gives 7.76, 4.56, 2.97, 1.62,
+       1.03, 1.04, 3.57 and 20.91 mV for codes 0 to 7, the table in rimscale/trim.py. The bands of codes
+       6 and 7 hold a start-up transient of an ss part at -40 C and 1.7 V that two warm-up conversions
+       did not cover, and the search never reaches them. The trim picks code 2 at every corner.
+       In the CI run the residue rows meet 4 mV at every corner and temperature, worst 3.48 mV (1 Vpp)
+       and 3.45 mV (2 Vpp) at ss_cold and 85 C, 0.07 mV at tt and 27 C.
    * - R3 ramp error is aperture delay
      - minor
      - The ramp compared each residue with the input at the fall of ph1e. It now finds the aperture
        delay of each range from its record, prints it, and compares with the input at that instant; the
        input's corners lie 10 ns past the sampling instants.
      - ramp bench (aperture_delay_1vpp_ns, aperture_delay_2vpp_ns, residue_error_*)
-     - Aperture delay -0.32 ns (1 Vpp) and -0.22 ns (2 Vpp) at tt, -0.45 and -0.39 ns at ss_cold,
-       -0.24 and -0.25 ns at ff_hot. Residue error against the input at that instant: 1.24 and 0.32 mV
-       at tt, 2.58 and 0.93 mV at ss_cold, 4.78 and 2.48 mV at ff_hot, the largest at the steep steps
-       between the ramp's segments; on the ramp segments at tt it is below 0.6 mV.
+     - CI run of 2026-12-20: aperture delay -0.32 ns (1 Vpp) and -0.22 ns (2 Vpp) at tt, -0.45 and
+       -0.40 ns at ss_cold, -0.26 and -0.22 ns at ff_hot. Residue error against the input at that
+       instant: 0.86 and 0.41 mV at tt, 1.54 and 1.25 mV at ss_cold, 3.59 and 1.37 mV at ff_hot, the
+       largest at the steep steps between the ramp's segments.
    * - R4 device stress
      - serious
      - Nothing checked device voltages. ``make review-stress`` prints the largest gate-source, gate-drain
        and drain-source voltage of every transistor over full-scale conversions after warm-up, read from
        the simulated netlist, so it covers the extracted blocks too.
      - ``make review-stress`` (ff_hot, ss_cold); the stress bench at the crossings
-     - ss_cold: no transistor above 1.95 V (worst 1.84 V). ff_hot: 98 transistors between 1.95 and
-       2.01 V after the fixes in Design failures, "Device stress in the clock generator, the decode and
-       the latches", 70 of them in the latches. The row stays open in the pending list.
+     - ff_hot: no transistor above 1.95 V (worst 1.948 V, the clock generator's d0a delay stage);
+       ss_cold: worst 1.869 V. About 31 mV of the first 2.01 V was trapezoidal ringing, so the stress
+       deck integrates with gear; the rest was fixed in the latches, the decode, the generators' clocks,
+       the clock generator and the bootstrap (Design failures, "Device stress in the clock generator,
+       the decode and the latches"). Three crossed corners are still over 1.95 V (sf_1v9_85
+       1.970 V, ff_rc_high 1.964 V, fs_1v9_85 1.958 V; see Crossed corners), so the row stays in the
+       pending list.
    * - R5 offset under mismatch
      - serious
      - No residue run had mismatch. ``make review-mismatch`` runs the trim sequence at the mid code over
        10 fixed seeds at tt and splits each sample's error into an offset and a gain-like part.
      - ``make review-mismatch``
-     - At tt, mid code, drawn array and OTA extracted: the residue offset has a spread of 9.3 mV (sigma),
-       the same in both ranges within 0.1 mV, so it comes from the summing node. Input-referred that is
-       2.33 mV in the 1 Vpp range (mean -0.94 mV, largest -5.45 mV) and 4.68 mV in the 2 Vpp range
-       (mean -1.89 mV, largest -10.9 mV). The gain-like part is 0.34 to 0.91 mV. Nine of the ten
-       samples pass 4 mV of residue error, the worst 22.7 mV (seed 4); an earlier run on the first
-       resized OTA gave 5.6 mV sigma and 14.0 mV worst. The redundancy takes an offset of this size,
-       but it is listed in the pending list.
+     - At tt, mid code, drawn array and OTA extracted (run of 2026-12-20 on the final circuit): the
+       residue offset has a spread of 8.0 mV (sigma), the same in both ranges within 0.1 mV, so it comes
+       from the summing node. Input-referred that is 2.0 mV in the 1 Vpp range (mean -0.12 mV, largest
+       -3.08 mV) and 4.0 mV in the 2 Vpp range (mean -0.24 mV, largest -6.17 mV). The gain-like part is
+       0.41 to 1.02 mV. Six of the ten samples exceed 4 mV of residue error, the worst 13.2 mV (seed 9);
+       the run before the OTA was redrawn with wider fingers and before the stress fixes gave 9.3 mV
+       sigma and 22.7 mV worst. The redundancy takes an offset of this size, but it is listed in the
+       pending list.
    * - R6 generated bench
      - minor
      - scripts/flash_bench.py now uses whole-word names and one short function a step. It writes the
@@ -240,23 +251,22 @@ Review of the first cut
        the strobe. A longer delay put the reset opening inside the latch regeneration, whose kick-back
        reached the MDAC sample (Design failures, "Latch kick-back on the MDAC sample").
      - ``make review-skew``: skew bench at every corner, tones bench at ss_cold
-     - Final circuit at tt: MDAC instant -0.32 ns (1 Vpp) and -0.22 ns (2 Vpp) after the fall of ph1e,
-       flash -0.14 and +0.11 ns, skew 0.18 and 0.33 ns, within 0.5 ns. The offset grid of that run was
-       0.25 ns, so the flash instant carries about 0.1 ns of quantisation; the bench now uses
-       0.125 ns. The runs at ss_cold and ff_hot on the final circuit timed out on a fully loaded
-       machine and are open in the pending list; with the longer reset delay that the kick-back ruled
-       out, ss_cold gave 0.22 ns. The whole-stage tones at ss_cold on the final circuit (9.0625 MHz at
-       -1 dBFS in the 2 Vpp range, 0.97 of full scale at 9.6875 MHz in the 1 Vpp range, 24 judged
-       conversions each) gave no conversion outside the redundancy and no wrong code; the largest
-       residues were 0.281 V and 0.438 V, so 0.219 V and 0.062 V of margin are left, and the MDAC's
-       aperture delay was -0.36 and -0.49 ns.
+     - Final circuit (run of 2026-12-20, offset grid 0.125 ns): skew 0.29 and 0.25 ns at tt (1 Vpp and
+       2 Vpp), 0.22 and 0.25 ns at ff_hot, but 0.57 and 0.60 ns at ss_cold, where the MDAC samples
+       0.47 and 0.37 ns before the fall of ph1e and the flash 0.10 and 0.22 ns after it. ss_cold was not
+       measured on the circuit before the stress fixes of R4, which made the latch decide about 0.1 ns
+       later at ss. The ss_cold skew is over the 0.5 ns budget and stays in the pending list.
+       The whole-stage tones at ss_cold on the final circuit (9.0625 MHz at -1 dBFS in the 2 Vpp range,
+       0.97 of full scale at 9.6875 MHz in the 1 Vpp range) gave no conversion outside the redundancy
+       and no wrong code; the largest residues were 0.281 V and 0.437 V, so 0.219 V and 0.063 V of
+       margin are left, and the MDAC's aperture delay was -0.36 and -0.49 ns.
    * - R8 noise budget at the wrong corner
      - serious
      - The budget is worked at ff_hot, where the kit's low capacitance makes the estimate largest. The
        noise bench now reads the sampling capacitor from a second instance of the drawn array, so the
        extracted fringe counts as signal capacitance.
      - noise_2vpp at ff_hot
-     - 219.3 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the kit's plain
+     - 220.0 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the kit's plain
        2 x 15.65 um unit gives 878 fF there).
    * - R9 array edges
      - serious
@@ -270,32 +280,50 @@ Review of the first cut
        pass, and the planted sub-unit move fails LVS and the ratio row (500,000 ppm).
    * - R10 CI lines
      - minor
-     - The drawn blocks add two configurations and their extractions. The trim sequence was cut from
-       eight conversions to six, and the start-up record from 930 ns to 780 ns (630 ns left too few
-       settled conversions at four crossings).
+     - The drawn blocks add two configurations and their extractions, and the first drawn OTA doubled
+       the cost of every transient. The trim sequence was cut from eight conversions to six, the
+       start-up record from 930 ns to 780 ns (630 ns left too few settled conversions at four
+       crossings), the OTA was drawn again with wider fingers, and the stage transients run on KLU.
      - CPU of each run from its log (``make review-cpu``); one whole CI on two cores
-     - The sign-off run of the models configuration took 281 CPU-min (user time of the whole run, 48 min
-       on 8 cores), against 111 CPU-min for the first cut: every transient now simulates the extracted
-       array and OTA, whose parasitics about double the cost of a time point. Per run (ngspice's
-       analysis time on a fully loaded machine): ramp 15.6 to 16.0, sfdr 17.9 to 20.7, trim 7.5 to
-       9.7, start-up 8.2 to 8.8, ac 8.2 to 10.6 and flash 2.5 to 3.2 CPU-min; the ota configuration
-       adds about 22 CPU-min and the mdac_caps configuration under 1. The whole of CI is therefore near
-       300 CPU-min against the 200 of the plan, and on a two-core machine it would need about 150 min,
-       over CI's 120. A whole ``.ci/run`` on a clean clone took 61 min on 8 cores and 304 CPU-min
-       (exit 0). The two-core run was not made. Both are open in the pending list.
+     - A whole ``.ci/run`` on a clean clone of c5b29de on two cores (``taskset -c 0,1``, empty HOME) took
+       75.5 min and 138.5 CPU-min (user and system time of the whole run), against 200 CPU-min and
+       CI's 120 min. Its one failure, the swapped_reference_unit patch, which no longer applied to the
+       reworked flash, was fixed in the next commit; its three flash runs add about 5 CPU-min. Per run
+       (ngspice's analysis time, which on two busy cores is the CPU time): ramp 4.3, sfdr 7.9, trim
+       2.4, start-up 2.4, ac 4.7, flash 1.6, noise 0.3 and model 2.4 CPU-min, 107.5 CPU-min for the
+       simulations of the models configuration. The cuts are in Design failures, "CI time with the
+       drawn core": wider OTA fingers, KLU with a 1 ns step ceiling, one clocked cycle in the ac bench
+       and a trim search that starts at code 2. The ac bench (4.7 against the plan's 2) and start-up
+       (2.4 against 2) are over their lines of the plan's table, and every other run is within its line.
+       The clean-clone CI of 05d239c on 8 cores then passed every configuration in 31.8 min and
+       160 CPU-min.
+   * - R11 fault on a drawn array
+     - serious
+     - A feedback capacitor with one sub-unit too few in the schematic alone is not seen once every row
+       simulates the extracted array: LVS fails instead of the model row. The planted fault
+       short_feedback_cap changes the layout script and the schematic alike, and its build step draws
+       the array again.
+     - [[fault]] short_feedback_cap, aimed at model_sndr
+     - The patch drops one Cf sub-unit from the layout script and the schematic, LVS still matches,
+       the extracted Cf is 520.7 fF, and the model's SNDR falls to 19.5 dB at tt against 56 dB; the
+       CI run's fault check counts the row as failed.
 
 Crossed corners
 ---------------
 
 Each block's shortest bench ran once at the crossings that the specification's ranges allow
-(``make review-crossings``, review/crossings.toml, outside CI). The run
-was made while the OTA was being reworked (tree of 11:48 to 12:30), before the final OTA currents,
-the reset delay and the stress fixes, all on the schematic. At every crossing (ss, 1.7 V, -40 C; ff,
-1.7 V, 85 C; sf and fs at 1.7 V, -40 C and at 1.9 V, 85 C; ff with high R and C at 1.9 V, -40 C; ss
-with low R and C at 1.7 V, -40 C) the clock generator kept its orderings (non-overlap 0.43 ns or more,
-ph1 after the latest decision), the switches stayed within 50 ohm (sampling) and 200 ohm (DAC, reset),
-the flash thresholds within 2.6 mV and the phase margins above 74 degrees. Start-up gave no figure at
-four crossings (ss_1v7_m40, sf_1v7_m40, fs_1v9_85, ss_rc_low), because the 630 ns record left too few
-settled conversions, though the stage settled after 8 or 9 cycles; the record is now 780 ns. The stress
-check found transistors above 1.95 V at every crossing (worst 2.38 V at ff_rc_high), which led to the
-fixes of R4. The table is to be made again on the final circuit (pending list).
+(``make review-crossings``, review/crossings.toml, outside CI), on the final circuit of 2026-12-20 with
+the drawn array and OTA extracted: ss, 1.7 V, -40 C; ff, 1.7 V, 85 C; sf and fs at 1.7 V, -40 C and at
+1.9 V, 85 C; ff with high R and C at 1.9 V, -40 C; ss with low R and C at 1.7 V, -40 C. At every
+crossing the clock generator kept its orderings (ph1 falls after the latest decision, the DAC is held
+until the next stage has sampled), the switches stayed within 50 ohm (sampling) and 200 ohm (DAC,
+reset), the flash thresholds within 1.44 mV (1 Vpp) and 2.83 mV (2 Vpp), and start-up took 5 to 7 cycles.
+The phase margins were 80.8 degrees or more and the common-mode margins 66.4 degrees or more
+(fs_1v7_m40). At ff_rc_high (ff, high R and C, 1.9 V, -40 C) the ac bench stalled at range 2, code 5, in two
+runs of 15 minutes, one of them alone on the machine; the 13 codes that finished gave 81.2 degrees or
+more, and the case stays in the pending list. The stress check found three crossings over 1.95 V: sf_1v9_85 (1.970 V) and
+ff_rc_high (1.964 V) at the gate of the latch's output inverter, whose input dips 71 mV below ground as
+the latch resets, and fs_1v9_85 (1.958 V) across the MDAC's reset delay. These stay in the pending list.
+The first crossed-corner run, on the tree before the final OTA, reset and clock changes, had left
+start-up undecided at four crossings with a 630 ns record (now 780 ns) and stress above 1.95 V at every
+crossing.

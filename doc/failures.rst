@@ -243,10 +243,37 @@ falling latch outputs pulled them to -0.45 V. Each stack now has ph2 on top, and
 held at ground by small ph2b-gated nfets (a minimum-size hold-down left -0.19 V, a 2 um one injected
 -0.09 V of its own, 1.4 um is used). Floating nodes in the strobe gate and the range NAND gates got hold
 transistors, and MOS loads on the latch output stage's inputs stop its outputs from undershooting.
-ss_cold is now clean (worst 1.84 V). At ff_hot 98 devices remain between 1.95 and 2.01 V, 70 of them in
-the latches, where the losing side's internal node is kicked above VDD when the generators step the
-latch inputs while it holds its decision. A rerun of one ff_hot deck with the gear method gave 1.98 V,
-so part of the excess is trapezoidal ringing on the fast edges.
+ss_cold was then clean (worst 1.84 V), and at ff_hot 98 devices remained between 1.95 and 2.01 V,
+70 of them in the latches. About 31 mV of the 2.01 V was trapezoidal ringing: after the fast latch
+and decode edges the trapezoidal rule alternated from point to point by up to 0.17 V, a 20 ps step ceiling
+did not stop it and cost 3.4 times the CPU, and gear at the default step agreed with gear at 20 ps within
+1 mV. The stress deck now integrates with gear, and the rest, up to 1.98 V, was real:
+
+* The latch's x nodes dipped 80 mV below ground during regeneration, from the reset switches' channel
+  charge and the cross-coupled kick, and 64 mV when the latch reset. Minimum nfet dummies on the strobe
+  put the charge back, and a pfet gated by the strobe joins xa and xb as the strobe falls, before the
+  resets turn on.
+* The input pair's drains rose 65 to 76 mV above VDD when the generators' pfets opened on ph1b ahead of
+  their nfets and the latch inputs jumped 0.16 V in 0.1 ns. The generator pfets now run on a slow copy
+  of ph1 of their own (ph1g). A further 52 to 65 mV at the rise of ph2d went with slower rising edges of
+  ph2d and of the level switches' clocks.
+* The decode's inner nodes floated to -74 mV in ph2 from the hold devices' charge: 2 um holds with a
+  1 um ph2 dummy, and dummies on the zero stacks.
+* The decode stacks kicked the latch outputs by 50 to 65 mV when they switched on ph2. A stronger output
+  stage (3 and 1.5 um) holds them. A weaker pull-down made them undershoot by 65 mV instead, and MOS
+  capacitors on the outputs slowed the decision at ss by 110 ps.
+* The bootstrap's pgate rose 55 to 65 mV above VDD on the rise of ph: 5 fF on pgate (9 fF cut the boost
+  by 25 mV).
+* Clock-generator nodes were kicked by up to 54 mV on the rise of ph1e: a smaller pull-up on that edge,
+  which only ends ph2, shorter delay-stage gates and dummies on the hold nodes.
+
+Clamps from VDD to the input pair's drains would themselves have seen 2.36 V, holding the tail had no
+effect because the kick comes through the pair's gate-drain capacitance, and 10 fF on the drains cost
+250 ps of decision time at ss. After the changes no transistor exceeds 1.95 V at ff_hot (worst 1.948 V)
+or ss_cold (1.869 V). The latch decides about 100 ps later at ss, which leaves about 0.1 ns between the
+latest decision and the fall of ph1 instead of 0.24 ns, and the sampling switch's on-resistance rose by
+1.5%. Several devices at ff_hot sit within 5 mV of the limit: the d0a and d0b delay stages of the clock
+generator and the reset delay, whose edges set the sampling instant and were left alone.
 
 OTA layout
 ----------
@@ -283,4 +310,13 @@ ceiling, and gear integration, tried as well, took 112 s. KLU made the ac bench 
 held operating points took seven times as long, so that bench keeps Sparse and now runs one clocked
 cycle before each AC analysis instead of two (a second cycle moved the output common mode by 7 mV at
 most). The trim search starts at code 2 and steps down or up from there, which finds the same lowest
-passing code in two runs where the first guess holds.
+passing code in two runs where the first guess holds. A whole CI on two cores then took 75.5 min and
+138.5 CPU-min.
+
+Planted reference fault no longer applied
+-----------------------------------------
+
+The two-core CI run failed only its faults check: the swapped_reference_unit patch carries the
+generator lines around the one it changes as context, and the stress fixes had moved every generator's
+pfet clock to ph1g, so the patch no longer applied. The patch was written again against the new flash
+level and applies with the same change, the P-side group 2 of generator 4 tied to VREFN.

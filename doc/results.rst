@@ -1,0 +1,186 @@
+.. Written by scripts/results_table.py from the sign-off records; edit that script, not this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 16 12 8
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Range over runs
+     - Netlist
+     - Status
+   * - Ramp conversions outside the redundancy, residues beyond 0.5 V and codes not seen, both ranges, typical (transistors)
+     - at most 0
+     - 0 (tt)
+     - 0 to 0
+     - extracted array and OTA
+     - met
+   * - Ramp conversions outside the redundancy, residues beyond 0.5 V and codes not seen, both ranges, every corner (transistors)
+     - at most 0
+     - 0 (tt)
+     - 0 to 0
+     - extracted array and OTA
+     - met
+   * - Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted)
+     - at most 4 mV
+     - 3.483 mV (ss_cold temp=85)
+     - 0.0729 to 3.483 mV
+     - extracted array and OTA
+     - met
+   * - Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted)
+     - at most 4 mV
+     - 3.449 mV (ss_cold temp=85)
+     - 0.0751 to 3.449 mV
+     - extracted array and OTA
+     - met
+   * - Residue error after trim, 1 Vpp range, stretch goal
+     - at most 2 mV
+     - 3.483 mV (ss_cold temp=85)
+     - 0.0729 to 3.483 mV
+     - extracted array and OTA
+     - stretch missed
+   * - Residue error after trim, 2 Vpp range, stretch goal
+     - at most 2 mV
+     - 3.449 mV (ss_cold temp=85)
+     - 0.0751 to 3.449 mV
+     - extracted array and OTA
+     - stretch missed
+   * - Residue error at the mid trim code before trim, 1 Vpp range (reported only)
+     - reported
+     - 1.336 mV (ss_cold temp=85)
+     - 0.0921 to 1.336 mV
+     - extracted array and OTA
+     - reported
+   * - Residue error at the mid trim code before trim, 2 Vpp range (reported only)
+     - reported
+     - 1.242 mV (tt temp=-40)
+     - 0.0653 to 1.242 mV
+     - extracted array and OTA
+     - reported
+   * - Largest flash threshold error, input-referred, 1 Vpp range (transistors)
+     - at most 40 mV
+     - 1.605 mV (ss_cold)
+     - 1.012 to 1.605 mV
+     - schematic
+     - met
+   * - Largest flash threshold error, input-referred, 2 Vpp range (transistors)
+     - at most 60 mV
+     - 4.289 mV (ss_cold)
+     - 2.168 to 4.289 mV
+     - schematic
+     - met
+   * - Largest flash threshold error in each of 10 fixed-seed mismatch samples, 1 Vpp range (transistors)
+     - at most 40 mV
+     - 19.97 mV (tt sample 3)
+     - 8.873 to 19.97 mV
+     - schematic
+     - met
+   * - Largest flash threshold error in each of 10 fixed-seed mismatch samples, 2 Vpp range (transistors)
+     - at most 60 mV
+     - 27.58 mV (tt sample 3)
+     - 11.43 to 27.58 mV
+     - schematic
+     - met
+   * - OTA differential loop phase margin, amplify configuration, 1 Vpp range, worst trim code (extracted)
+     - at least 60 deg
+     - 80.22 deg (ff_hot)
+     - 80.22 to 86.94 deg
+     - extracted array and OTA
+     - met
+   * - OTA differential loop phase margin, amplify configuration, 2 Vpp range, worst trim code (extracted)
+     - at least 60 deg
+     - 80.22 deg (ff_hot)
+     - 80.22 to 86.94 deg
+     - extracted array and OTA
+     - met
+   * - OTA common-mode feedback loop phase margin, amplify configuration, worst trim code
+     - at least 60 deg
+     - 68.84 deg (ss_cold)
+     - 68.84 to 89.91 deg
+     - extracted array and OTA
+     - met
+   * - Clock cycles from the supply reaching 90% until the bias, common-mode loop and bootstrap capacitors give a correct conversion
+     - at most 40 cycles
+     - 8 cycles (ss_cold)
+     - 6 to 8 cycles
+     - extracted array and OTA
+     - met
+   * - SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors)
+     - at least 66 dB
+     - 76.77 dB (ss_cold)
+     - 76.77 to 88.83 dB
+     - extracted array and OTA
+     - met
+   * - SFDR, 2 Vpp range, stretch goal
+     - at least 72 dB
+     - 76.77 dB (ss_cold)
+     - 76.77 to 88.83 dB
+     - extracted array and OTA
+     - stretch met
+   * - Input-referred noise, 2 Vpp range, 85 C: an estimate from .noise plus kT/C
+     - at most 250 uV
+     - 220 uV (ff_hot temp=85)
+     - 204.1 to 220 uV
+     - extracted array and OTA
+     - met
+   * - Power at 20 MS/s while converting, bench reference excluded (transistors)
+     - at most 3 mW
+     - 1.669 mW (tt)
+     - 1.669 to 1.669 mW
+     - extracted array and OTA
+     - met
+   * - SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model)
+     - at least 56 dB
+     - 65.87 dB (tt)
+     - 65.87 to 66.68 dB
+     - model
+     - met
+   * - Largest difference between model and transistors in residue error, both ranges
+     - at most 1 mV
+     - 0.3041 mV (ss_cold)
+     - 0.03389 to 0.3041 mV
+     - model and extracted array and OTA
+     - met
+   * - Encoder vectors that disagree with the model's encoding
+     - at most 0
+     - 0 (tt)
+     - 0 to 0
+     - RTL (Icarus)
+     - met
+   * - Encoder outputs still unknown after reset
+     - at most 0
+     - 0 (tt)
+     - 0 to 0
+     - RTL (Icarus)
+     - met
+   * - Routing violations of the encoder in the stock OpenROAD flow
+     - at most 0
+     - 0 (tt)
+     - 0 to 0
+     - routed encoder
+     - met
+   * - Worst setup or hold slack of the routed encoder at the slow corner, 5% derate
+     - at least 0 ns
+     - 0.67 ns (tt)
+     - 0.67 to 0.67 ns
+     - routed encoder
+     - met
+   * - Worst setup or hold slack of the routed encoder at the fast corner, 5% derate
+     - at least 0 ns
+     - 0.203 ns (tt)
+     - 0.203 to 0.203 ns
+     - routed encoder
+     - met
+   * - Largest systematic difference between any sampling capacitor and the feedback capacitor of its side, bottom plate to summing node, parasitics of the drawn array included (extracted)
+     - at most 300 ppm
+     - 0 ppm (tt)
+     - 0 to 0 ppm
+     - extracted array
+     - met
+   * - OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted)
+     - at least 60 deg
+     - 79.65 deg (ff_hot)
+     - 79.65 to 85.9 deg
+     - extracted OTA
+     - met
