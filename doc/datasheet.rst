@@ -127,8 +127,8 @@ In the 1 Vpp range the MDAC samples on all four of its capacitors, and in the 2 
 while the DAC still drives all four in both. The flash generators double their thresholds by changing
 their capacitor ratio. RANGE is registered into RANGE_Q on the rise of ph2. The generators take the new
 reference share in that ph2 and the MDAC the new gain in the ph1 that follows, so no conversion mixes the
-two ranges. You may change RANGE at any time, and the first conversion after a change converts in the new
-range.
+two ranges. A change of RANGE applies from the conversion that samples in the ph1 after the next rise
+of ph2, and RANGE_FLAG tells the range that each conversion used.
 
 Bias trim
 ---------
