@@ -86,22 +86,24 @@ of PH2E, after which the latch outputs and the DAC switches are released.
    * - Event
      - Time after the fall of ph1e, tt (ss_cold)
    * - strobe rises
-     - 0.13 ns (0.20 ns)
+     - 0.12 ns (0.20 ns)
    * - ph1 falls, bootstraps open
-     - 1.37 ns (1.75 ns)
+     - 1.30 ns (1.63 ns)
    * - ph2 rises, loop closed
-     - 1.94 ns (2.52 ns)
+     - 1.87 ns (2.38 ns)
    * - ph2d rises, generators take references
-     - 4.37 ns (5.57 ns)
+     - 4.53 ns (5.78 ns)
    * - PH2E falls, next stage samples
-     - about 25 ns
+     - 25.1 ns (25.2 ns)
    * - strobe falls, DAC released
      - PH2E + 0.26 ns (0.33 ns)
+   * - ph2d falls, generator reset takes the latch kick
+     - strobe + 0.81 ns (1.09 ns)
    * - ph1 rises, generators take the input
-     - ph2d + 1.13 ns (1.40 ns)
+     - ph2d + 1.07 ns (1.34 ns)
 
-The times come from the clock bench (``make review-clock``, schematic with the estimated loads of the
-flash, the MDAC and the next stage).
+The times come from the clock bench of 2026-12-20 on the final circuit (``make review-clock``, schematic
+with the estimated loads of the flash, the MDAC and the next stage).
 
 Input ranges and range change
 -----------------------------

@@ -272,7 +272,9 @@ effect because the kick comes through the pair's gate-drain capacitance, and 10 
 250 ps of decision time at ss. After the changes no transistor exceeds 1.95 V at ff_hot (worst 1.948 V)
 or ss_cold (1.869 V). The latch decides about 100 ps later at ss, which leaves about 0.1 ns between the
 latest decision and the fall of ph1 instead of 0.24 ns, and the sampling switch's on-resistance rose by
-1.5%. Several devices at ff_hot sit within 5 mV of the limit: the d0a and d0b delay stages of the clock
+1.5%. At the crossed corners three cases are still over the limit (sf at 1.9 V and 85 C,
+1.970 V, and ff with high R and C, 1.964 V, where xa still dips 71 mV as the latch resets; fs at 1.9 V
+and 85 C, 1.958 V, in the reset delay). They are not fixed and stand in the pending list. Several devices at ff_hot sit within 5 mV of the limit: the d0a and d0b delay stages of the clock
 generator and the reset delay, whose edges set the sampling instant and were left alone.
 
 OTA layout
@@ -320,3 +322,28 @@ The two-core CI run failed only its faults check: the swapped_reference_unit pat
 generator lines around the one it changes as context, and the stress fixes had moved every generator's
 pfet clock to ph1g, so the patch no longer applied. The patch was written again against the new flash
 level and applies with the same change, the P-side group 2 of generator 4 tied to VREFN.
+
+Sampling skew at ss_cold over budget
+------------------------------------
+
+On the final circuit the skew bench measured 0.57 ns (1 Vpp) and 0.60 ns (2 Vpp) between the MDAC's and
+the flash's sampling instants at ss_cold, against 0.5 ns: the MDAC samples 0.47 and 0.37 ns before the
+fall of ph1e and the flash 0.10 and 0.22 ns after it. The stress fixes had made the latch decide about
+0.1 ns later at ss, and ss_cold had not been measured before them, so their share is not known. The
+whole-stage tones at ss_cold still kept every conversion inside the redundancy. No fix is made yet.
+
+Guard bands of the highest trim codes
+-------------------------------------
+
+The guard-band run gave 3.57 and 20.91 mV for codes 6 and 7, against about 1 to 2 mV for codes 3 to 5.
+On an ss part at -40 C and 1.7 V those runs had not settled from their starting point within the two
+warm-up conversions (the third conversion was 4.5 and 21.8 mV off, the fourth 0.2 and 3.4 mV), probably
+because the common-mode loop starts from 0.84 V, a level for the nominal currents. The bands are kept as measured,
+which only makes those codes harder to pick, and the search never reaches them.
+
+ac bench stalls at one crossed corner
+-------------------------------------
+
+At ff with high R and C, 1.9 V and -40 C the ac bench stopped advancing at range 2, code 5, in two runs
+of 15 minutes, after its first held operating point needed gmin stepping. The other 13 codes gave
+81.2 degrees or more. The cause is not found yet, and the case stands in the pending list.

@@ -8,7 +8,7 @@ XMIN strobeb strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 p
 
 * steer the tail current
 XMT tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair current for 2 ns at ss
-XMA da inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ offset sigma 4.7 mV at tt
+XMA da inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ latch offset sigma 6.8 mV at tt over eight latches (model bench), within the flash rows
 XMB db inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMA
 
 * regenerate
@@ -44,6 +44,6 @@ XMCQBNP vdd qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd
 * xa and xb before the resets turn on.
 XMDA xa strobe xa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, minimum size, takes about 80 ps more to decide at ss
 XMDB xb strobe xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMDA
-XMEQ xa strobe xb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the reset dip within 35 mV, off while strobe is high
+XMEQ xa strobe xb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the reset dip within 35 mV at ff_hot (71 mV at sf, 1.9 V, 85 C), off while strobe is high
 
 .ends

@@ -61,6 +61,11 @@ run's records (`make signoff-plots`).
 | Largest systematic difference between any sampling capacitor and the feedback capacitor of its side, bottom plate to summing node, parasitics of the drawn array included (extracted) | at most 300 ppm | 0 ppm (tt) | 0 to 0 ppm | extracted array | met |
 | OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted) | at least 60 deg | 79.65 deg (ff_hot) | 79.65 to 85.9 deg | extracted OTA | met |
 
+The stage's offset under mismatch, from ten fixed-seed samples at tt (`make review-mismatch`, mid trim
+code, extracted array and OTA, run of 2026-12-20), has a sigma of 2.0 mV at the input in the 1 Vpp
+range and 4.0 mV in the 2 Vpp range (8.0 mV at the residue). The residue rows are judged without
+mismatch.
+
 The trim picks code 2 at every corner. The plot shows code and residue against the input for the ramp
 at tt, from the ramp record of the same run (extracted array and OTA):
 
@@ -131,7 +136,7 @@ Review runs, outside CI:
 | `make datasheet-plots`, `model-plot`, `encoder-plot`, `layout-plots` | the datasheet's curves and pictures, each from a run of its own |
 
 The trim and sfdr benches run the MDAC without the flash because a whole-stage run costs about 10 s of
-CPU a conversion. Their latch decisions come from ideal thresholds, which the redundancy makes
+CPU a conversion (the ramp of the CI run). Their latch decisions come from ideal thresholds, which the redundancy makes
 harmless for the residue. The ramp runs the whole stage and prints its residue error beside its
 failure count. The flash bench measures the latch offsets on six bench latches of the latch design,
 driven by a binary search, and the generator part of each threshold on the flash itself, so the
