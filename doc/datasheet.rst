@@ -73,6 +73,8 @@ Operation
 
 CLK high is the sampling phase. The input is tracked on the bottom plates of the MDAC capacitors through
 bootstrapped switches and on the bottom plates of the flash reference generators through CMOS switches.
+Each generator takes the input through its own RC (510 ohm and 0.3 pF), which delays it by about as much
+as the MDAC's switches and summing node delay the MDAC sample, so both sample nearly the same input.
 The fall of ph1e, about 0.3 ns after the fall of CLK, fires the six latches, and a copy of ph1e four
 inverter stages later opens the summing-node reset, which fixes the MDAC sample at about the same instant.
 The bootstraps open once the latches have decided, and ph2 closes the feedback loop. Each capacitor's DAC
@@ -86,13 +88,13 @@ of PH2E, after which the latch outputs and the DAC switches are released.
    * - Event
      - Time after the fall of ph1e, tt (ss_cold)
    * - strobe rises
-     - 0.12 ns (0.20 ns)
+     - 0.12 ns (0.19 ns)
    * - ph1 falls, bootstraps open
-     - 1.30 ns (1.63 ns)
+     - 1.39 ns (1.74 ns)
    * - ph2 rises, loop closed
-     - 1.87 ns (2.38 ns)
+     - 1.99 ns (2.53 ns)
    * - ph2d rises, generators take references
-     - 4.53 ns (5.78 ns)
+     - 4.70 ns (5.98 ns)
    * - PH2E falls, next stage samples
      - 25.1 ns (25.2 ns)
    * - strobe falls, DAC released
@@ -100,9 +102,9 @@ of PH2E, after which the latch outputs and the DAC switches are released.
    * - ph2d falls, generator reset takes the latch kick
      - strobe + 0.81 ns (1.09 ns)
    * - ph1 rises, generators take the input
-     - ph2d + 1.07 ns (1.34 ns)
+     - ph2d + 1.38 ns (1.76 ns)
 
-The times come from the clock bench of 2026-12-20 on the final circuit (``make review-clock``, schematic
+The times come from the clock bench of 2026-12-21 on the final circuit (``make review-clock``, schematic
 with the estimated loads of the flash, the MDAC and the next stage).
 
 Input ranges and range change

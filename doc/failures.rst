@@ -269,13 +269,29 @@ did not stop it and cost 3.4 times the CPU, and gear at the default step agreed 
 
 Clamps from VDD to the input pair's drains would themselves have seen 2.36 V, holding the tail had no
 effect because the kick comes through the pair's gate-drain capacitance, and 10 fF on the drains cost
-250 ps of decision time at ss. After the changes no transistor exceeds 1.95 V at ff_hot (worst 1.948 V)
-or ss_cold (1.869 V). The latch decides about 100 ps later at ss, which leaves about 0.1 ns between the
-latest decision and the fall of ph1 instead of 0.24 ns, and the sampling switch's on-resistance rose by
-1.5%. At the crossed corners three cases are still over the limit (sf at 1.9 V and 85 C,
-1.970 V, and ff with high R and C, 1.964 V, where xa still dips 71 mV as the latch resets; fs at 1.9 V
-and 85 C, 1.958 V, in the reset delay). They are not fixed and stand in the pending list. Several devices at ff_hot sit within 5 mV of the limit: the d0a and d0b delay stages of the clock
-generator and the reset delay, whose edges set the sampling instant and were left alone.
+250 ps of decision time at ss. After the changes no transistor exceeded 1.95 V at ff_hot (worst 1.948 V) or ss_cold (1.869 V). The
+latch decided about 100 ps later at ss, which left about 0.1 ns between the latest decision and the fall
+of ph1 instead of 0.24 ns, and the sampling switch's on-resistance rose by 1.5%.
+
+At 1.9 V only 50 mV lie between the rail and the limit, and three crossed corners were still over it:
+sf at 1.9 V and 85 C (1.970 V, 47 devices), ff with high R and C at 1.9 V and -40 C (1.964 V, 73) and
+fs at 1.9 V and 85 C (1.958 V, 21) (``make review-crossings``, schematic with the array and OTA
+extracted). The latch's xa still dipped 71 mV below ground as the latch reset, and clock-generator,
+reset-delay and decode nodes were kicked 50 to 60 mV beyond a rail. In a latch deck driven by the
+recorded strobe and inputs, a weaker strobe inverter alone left 60 to 66 mV, a wider equaliser alone
+57 mV, an nfet equaliser on strobeb made a 90 mV dip of its own as the strobe rose, and capacitors from
+qbn to xb barely helped and cost 80 ps of decision time. The strobe inverter's pfet is now 0.75 um, so
+strobeb rises slowly and the 3 um equaliser joins xa and xb before the resets pull them down (45 mV at
+ff with high R and C, 22 ps more decision time at ss with 1 mV). A slower pull-up on ph1e, MOS loads on
+the lightly loaded clock-generator nodes (r1s, r2s, n1s, ph2eb, l1a, dda, d0a, d0b), smaller pull-ups in
+the first two reset-delay stages (the ph1e_d2 kick fell from 68 to 50 mV), and loads, wider holds and
+dummies on the decode stacks took the rest. A first pass left ff_hot at 1.956 V, from the s1 nodes of the
+plus and minus stacks dipping 57 mV as both latch outputs fell, and wider holds (3 um) with 1.5 um
+dummies mended that. ph1 now falls and ph2 rises 0.09 to 0.15 ns later than before, inside the
+amplifying window, while the sampling edges (ph1e, the strobe and the reset opening) moved by 13 ps or
+less. The flash's resistor and capacitor against the sampling skew (Sampling skew at ss_cold over
+budget) were then added, and ph2eb, 1 mV over at ff with high R and C, got a wider load. The results
+are in the review table (Crossed corners).
 
 OTA layout
 ----------
@@ -326,11 +342,24 @@ level and applies with the same change, the P-side group 2 of generator 4 tied t
 Sampling skew at ss_cold over budget
 ------------------------------------
 
-On the final circuit the skew bench measured 0.57 ns (1 Vpp) and 0.60 ns (2 Vpp) between the MDAC's and
-the flash's sampling instants at ss_cold, against 0.5 ns: the MDAC samples 0.47 and 0.37 ns before the
-fall of ph1e and the flash 0.10 and 0.22 ns after it. The stress fixes had made the latch decide about
-0.1 ns later at ss, and ss_cold had not been measured before them, so their share is not known. The
-whole-stage tones at ss_cold still kept every conversion inside the redundancy. No fix is made yet.
+After the stress fixes the skew bench measured 0.57 ns (1 Vpp) and 0.60 ns (2 Vpp) between the MDAC's
+and the flash's sampling instants at ss_cold, against 0.5 ns: the MDAC sampled 0.47 and 0.37 ns before
+the fall of ph1e and the flash 0.10 and 0.22 ns after it (``make review-skew``, schematic with the
+array and OTA extracted). A short deck at ss_cold showed why neither edge could move. The summing-node
+reset opens 0.25 ns after the fall of ph1e, and the input pairs' drains start to rise 0.3 ns after it,
+so a later reset samples the latches' kick-back (Latch kick-back on the MDAC sample). The MDAC's lead
+is the RC of its switches and summing node. The reference generators, in contrast, followed the input
+within 0.02 ns, because their top plates float during phase 1 and their bottom plates only drive about
+0.15 pF of common-mode load, so the generator switches' widths hardly mattered.
+
+Halving the generator switches left the flash instant where it was on the bench's 0.125 ns grid.
+Long-channel switches (L 1.0 and 1.2 um, 0.42 um a unit) gave the generators 0.28 ns of lag and a
+skew of 0.24 ns at ss_cold, but their channel charge pulled the latch inputs 146 mV below ground at
+ff with high R and C, 1.9 V and -40 C, which put 2.045 V on the input pairs. A bare 1.7 kohm poly
+resistor in front of each generator's switches gave 0.30 ns of lag and a skew of 0.20 ns, but the node
+behind it then carried the switches' clock kicks onto the latch inputs and back onto the clock lines,
+and three crossed corners went up to 1.973 V. Each generator now takes its input through 510 ohm with
+0.3 pF to ground, which gives about 0.31 ns of lag at ss_cold and holds that node against the kicks.
 
 Guard bands of the highest trim codes
 -------------------------------------
@@ -341,9 +370,16 @@ warm-up conversions (the third conversion was 4.5 and 21.8 mV off, the fourth 0.
 because the common-mode loop starts from 0.84 V, a level for the nominal currents. The bands are kept as measured,
 which only makes those codes harder to pick, and the search never reaches them.
 
-ac bench stalls at one crossed corner
--------------------------------------
+ac bench too slow at one crossed corner
+---------------------------------------
 
-At ff with high R and C, 1.9 V and -40 C the ac bench stopped advancing at range 2, code 5, in two runs
-of 15 minutes, after its first held operating point needed gmin stepping. The other 13 codes gave
-81.2 degrees or more. The cause is not found yet, and the case stands in the pending list.
+At ff with high R and C, 1.9 V and -40 C the ac bench stopped at range 2, code 5, in two runs of 15
+minutes. It had not stalled: the deck run without a limit finished all 16 codes in 20.5 CPU-min, with
+81.25 degrees or more. At that corner every operating point fails the direct Newton solve and needs
+about 1,300 iterations of gmin stepping (44 to 57 direct iterations at tt), because the chain of logic
+from the clock generator through the DAC decode to the bootstrap drivers can't be solved from scratch
+within the iteration limit, and each code runs nine operating points. Node hints on the logic nodes
+brought the held operating points there to about 40 iterations but made those at tt four times slower,
+and a larger direct-iteration limit (itl1 of 300 and 1,000) gave no gain, so the bench is unchanged. The
+crossed-corner configuration triples every time-out (patience = 3), and the sign-off corners keep their
+15 minutes.

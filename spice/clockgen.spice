@@ -13,12 +13,13 @@ xnor1n1 n1 ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.5
 xnor1n2 n1 p2late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its pair
 xnor1p1 n1s ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the single pfet
 xnor1p2 n1 p2late n1s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack
+xnor1sc vss n1s vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load, holds n1s against the kick of the rising ckb
 
 * early phase 1 and strobe
 xph1ebn ph1eb n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the ph1e output stage
 xph1ebp ph1eb n1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast rise, since ph1e falls on it
 xph1en ph1e ph1eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sharp fall into the strobe gate, the reset delay and the wire
-xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rise only ends ph2, slow enough to kick d0a and the reset delay within 45 mV
+xph1ep ph1e ph1eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rise only ends ph2, slow so that it kicks d0a, strp and the reset delay little
 
 * strobe: rises as ph1e falls, falls once ph2e has fallen, so the DAC holds while the next stage samples
 xstrn1 strobe ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast fall at the start of ph1
@@ -40,10 +41,10 @@ xstrsc vss strs vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 ad=0.29 as=0.29 pd=2.58 
 xd0an d0a ph1e vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ moderate length with a MOS load, ph1 waits for the latest latch decision
 xd0ap d0a ph1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.92 ad=0.2668 as=0.2668 pd=2.42 ps=2.42 $ rise of d0a times the fall of ph1
 xd0acn vss d0a vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ MOS load sets the delay and holds the kick of ph1e within 50 mV
-xd0acp vdd d0a vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.45 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ pairs with xd0acn
+xd0acp vdd d0a vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ wider than xd0acn, the fall of ph1e kicks d0a below vss
 xd0bn d0b d0a vss vss sky130_fd_pr__nfet_01v8 L=0.45 W=0.48 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 $ fall of d0b times the fall of ph1
 xd0bp d0b d0a vdd vdd sky130_fd_pr__pfet_01v8 L=0.45 W=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ rise of d0b times the rise of ph1
-xd0bcn vss d0b vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MOS load sets the delay
+xd0bcn vss d0b vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.3 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ MOS load sets the delay and holds d0b against the kick of the rising d0a
 xd0bcp vdd d0b vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs with xd0bcn
 xd1n1 d1a d0b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the d1b stage
 xd1p1 d1a d0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
@@ -57,7 +58,7 @@ xph1p ph1 ph1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=32 ad=9.28 as=9.28 pd=64
 * non-overlap lag of ph1
 xl1an l1a ph1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only the rise of l1a is timed
 xl1ap l1a ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ rise of l1a times the non-overlap at the rise of ph2
-xl1acn vss l1a vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ MOS load slows l1a, so p1late takes a small kick
+xl1acn vss l1a vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ MOS load slows l1a, so p1late takes a small kick, and holds l1a against the rising ph1
 xl1acp vdd l1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ pairs with xl1acn
 xl1bn p1late l1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall of p1late keeps 0.3 ns of non-overlap at ff
 xl1bp p1late l1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow, the untimed rise kicks p1late least
@@ -73,7 +74,7 @@ xnor2p2 n2 p1late n2s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=
 * early phase 2 for the next stage, then phase 2
 xph2ebn ph2eb n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the ph2e output stage
 xph2ebp ph2eb n2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balanced edges
-xph2ebcn vss ph2eb vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ load against the kick of n2
+xph2ebcn vss ph2eb vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ load against the kick of n2, three times xph2ebcp because the rise of n2 kicks ph2eb above vdd
 xph2ebcp vdd ph2eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ load against the kick of n2
 xph2en ph2e ph2eb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ next-stage switches and the output wire
 xph2ep ph2e ph2eb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ balanced edges
@@ -95,7 +96,7 @@ xl2bcp vdd p2late vdd vdd sky130_fd_pr__pfet_01v8 L=1.8 W=1.8 ad=0.522 as=0.522 
 * delayed phase 2: rises about 1.7 ns after ph2, falls after the strobe so the generator reset takes the latch kick
 xdd1n dda ph2 vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ moderate length with a MOS load sets the decision window
 xdd1p dda ph2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as above
-xdd1cn vss dda vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ MOS load sets the delay and holds the kick within 50 mV
+xdd1cn vss dda vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=1.8 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ MOS load sets the delay and holds the kick of the rising ph2 within 45 mV at 1.9 V
 xdd1cp vdd dda vdd vdd sky130_fd_pr__pfet_01v8 L=1.2 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ pairs with xdd1cn
 xdd2n ddb dda vss vss sky130_fd_pr__nfet_01v8 L=0.4 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ moderate length with a MOS load sets the decision window
 xdd2p ddb dda vdd vdd sky130_fd_pr__pfet_01v8 L=0.4 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as above
@@ -156,6 +157,7 @@ xr1an ph1r1b ph1 r1s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8
 xr1bn r1s range_qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
 xr1kn r1s ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds r1s at vss in ph2, when the range register switches
 xr1dn r1s ph1 r1s vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy, takes back the charge xr1kn leaves as ph1 rises
+xr1sc vdd r1s vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load, holds r1s near vss between the fall of ph1b and the rise of ph1
 xr1ap ph1r1b ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr1bp ph1r1b range_qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr1n ph1r1 ph1r1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two boosters and 24 generator groups
@@ -164,6 +166,7 @@ xr2an ph1r2b ph1 r2s vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8
 xr2bn r2s range_q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series stack
 xr2kn r2s ph1b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds r2s at vss in ph2, when the range register switches
 xr2dn r2s ph1 r2s vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy, as xr1dn
+xr2sc vdd r2s vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load, as xr1sc
 xr2ap ph1r2b ph1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr2bp ph1r2b range_q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel pull-up
 xr2n ph1r2 ph1r2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ MDAC vcm switches and 24 generator groups

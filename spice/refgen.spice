@@ -23,17 +23,25 @@ XC16 out b5 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 $ 25 fF unit, ratio error 0.1
 * reset the top plate
 XMR out ph2d vtop vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 400 fF settles in 1 ns at ss
 
+* lag the input like the MDAC
+* The MDAC holds the input of about 0.5 ns before its reset opens at ss_cold, through its switches and
+* summing-node RC. This RC gives the generator about 0.3 ns of the same lag there, so the flash decides
+* on nearly the same sample. The capacitor holds ins against the switches' clock kicks, which a bare
+* resistor let through to the latch inputs and the clock lines.
+XRIN in ins vss sky130_fd_pr__res_high_po_1p41 L=1.0 $ 510 ohm at tt, 560 ohm at ss_cold
+XCIN ins vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.3 pF, with the plates' own 0.15 pF sets the lag
+
 * connect the input
-XMIN1 b1 ph1r1 in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input in the 1 Vpp range only
-XMIP1 b1 ph1r1b in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input in the 1 Vpp range only
-XMIN2 b2 ph1 in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 kohm a unit at mid-rail at ss
-XMIP2 b2 ph1b in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 kohm a unit at mid-rail at ss
-XMIN3 b3 ph1r1 in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input in the 1 Vpp range only
-XMIP3 b3 ph1r1b in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input in the 1 Vpp range only
-XMIN4 b4 ph1 in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12 kohm a unit at mid-rail at ss
-XMIP4 b4 ph1b in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 12 kohm a unit at mid-rail at ss
-XMIN5 b5 ph1 in vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 12 kohm a unit at mid-rail at ss
-XMIP5 b5 ph1b in vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 12 kohm a unit at mid-rail at ss
+XMIN1 b1 ph1r1 ins vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input in the 1 Vpp range only
+XMIP1 b1 ph1r1b ins vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input in the 1 Vpp range only
+XMIN2 b2 ph1 ins vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width scales with the units, so every unit has the same RC
+XMIP2 b2 ph1b ins vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ width scales with the units, so every unit has the same RC
+XMIN3 b3 ph1r1 ins vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.0 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input in the 1 Vpp range only
+XMIP3 b3 ph1r1b ins vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.0 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input in the 1 Vpp range only
+XMIN4 b4 ph1 ins vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ width scales with the units, so every unit has the same RC
+XMIP4 b4 ph1b ins vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ width scales with the units, so every unit has the same RC
+XMIN5 b5 ph1 ins vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ width scales with the units, so every unit has the same RC
+XMIP5 b5 ph1b ins vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10.0 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ width scales with the units, so every unit has the same RC
 
 * hold four units at vcm in the 2 Vpp range
 XMCN1 b1 ph1r2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same RC as the input switch

@@ -3,7 +3,7 @@
 .subckt strongarm inp inn strobe q qb vdd vss
 
 * invert strobe
-XMIP strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail and four resets
+XMIP strobeb strobe vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ slow rise, so XMEQ joins xa and xb before the resets pull them down
 XMIN strobeb strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls in under 50 ps
 
 * steer the tail current
@@ -44,6 +44,6 @@ XMCQBNP vdd qbn vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.6 ad=0.174 as=0.174 pd
 * xa and xb before the resets turn on.
 XMDA xa strobe xa vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, minimum size, takes about 80 ps more to decide at ss
 XMDB xb strobe xb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMDA
-XMEQ xa strobe xb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the reset dip within 35 mV at ff_hot (71 mV at sf, 1.9 V, 85 C), off while strobe is high
+XMEQ xa strobe xb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the reset dip within 45 mV at ff, 1.9 V, -40 C, high R and C, costs 20 ps of decision at ss
 
 .ends
