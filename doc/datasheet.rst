@@ -158,16 +158,16 @@ process, so one table serves every part: the largest drift of each code over the
      - 6
      - 7
    * - Guard band (mV)
-     - 7.76
-     - 4.56
-     - 2.97
-     - 1.62
-     - 1.03
-     - 1.04
-     - 3.57
-     - 20.91
+     - 7.43
+     - 4.19
+     - 2.62
+     - 1.91
+     - 0.88
+     - 0.84
+     - 3.90
+     - 21.71
 
-The table comes from the guard-band run of 2026-12-20 (``make review-guardband``, every code at 27 C,
+The table comes from the guard-band run of 2026-12-21 (``make review-guardband``, every code at 27 C,
 1.8 V and at the four ends of supply and temperature, on the tt, ss and ff processes, drawn array and OTA
 extracted) and is kept in rimscale/trim.py. With it the trim picks code 2 on every process. The bands of
 codes 6 and 7 are large because an ss part at -40 C and 1.7 V had not settled from the start of that run
@@ -181,8 +181,8 @@ tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high R and C) and ff_hot (ff, 85 C,
 the temperatures of the rows that name them, and the mismatch samples. "Extracted array and OTA" means
 the whole stage on transistors, with the drawn MDAC capacitor array and OTA simulated from their
 extracted netlists and the other blocks as schematics with estimated wire loads. The figures come from
-the CI run of 2026-12-20 (``.ci/run`` on a clean clone of 05d239c, SIGNOFF PASS on the models
-configuration and on both drawn blocks); a two-core run of the commit before gave the same figures.
+the CI run of 2026-12-21 (``.ci/run`` on a clean clone of 863d8f0, SIGNOFF PASS on the models
+configuration and on both drawn blocks).
 
 .. include:: results.rst
 
@@ -199,18 +199,18 @@ Other figures of the same run and of the review runs:
      - 2 at every corner
      - CI run, trim bench
    * - Power while converting
-     - 1.67 mW at tt, 1.45 mW at ss_cold, 1.90 mW at ff_hot
+     - 1.67 mW at tt, 1.46 mW at ss_cold, 1.90 mW at ff_hot
      - CI run, sfdr bench, extracted array and OTA
    * - MDAC aperture delay, 1 Vpp and 2 Vpp (sampling instant before the fall of ph1e)
-     - 0.32 and 0.22 ns at tt, 0.45 and 0.40 ns at ss_cold, 0.26 and 0.22 ns at ff_hot
+     - 0.42 and 0.31 ns at tt, 0.50 and 0.50 ns at ss_cold, 0.37 and 0.27 ns at ff_hot
      - CI run, ramp bench, extracted array and OTA
-   * - Sampling skew between the MDAC and the flash, 1 Vpp and 2 Vpp
-     - 0.29 and 0.25 ns at tt, 0.57 and 0.60 ns at ss_cold, 0.22 and 0.25 ns at ff_hot
-     - ``make review-skew``, extracted array and OTA
+   * - Sampling skew between the MDAC and the flash, 1 Vpp and 2 Vpp (flash instant after the MDAC's)
+     - 0.01 and 0.03 ns at tt, 0.18 and 0.20 ns at ss_cold, -0.06 and -0.04 ns at ff_hot
+     - ``make review-skew`` of 2026-12-21, extracted array and OTA
    * - Residue offset under mismatch, 10 samples at tt, mid code
-     - sigma 8.0 mV at the residue, 2.0 mV at the input in the 1 Vpp range and 4.0 mV in the 2 Vpp
-       range; 6 of 10 samples exceed 4 mV of residue error, the worst 13.2 mV
-     - ``make review-mismatch``, extracted array and OTA
+     - sigma 5.5 mV at the residue, 1.37 mV at the input in the 1 Vpp range and 2.75 mV in the 2 Vpp
+       range; 4 of 10 samples exceed 4 mV of residue error, the worst 13.4 mV
+     - ``make review-mismatch`` of 2026-12-21, extracted array and OTA
    * - Noise at 85 C, ff_hot
      - sampled kT/C 124.5 uV and amplify phase 181.4 uV at the input, 220.0 uV in all
      - CI run, noise bench (estimate)
@@ -218,10 +218,10 @@ Other figures of the same run and of the review runs:
      - 67.4 dB at tt, 69.2 dB at ss_cold, 64.6 dB at ff_hot
      - CI run, model bench
    * - Closed-loop time constant and slew rate
-     - 2.80 ns and 0.21 V/ns at tt, 2.84 ns and 0.25 V/ns at ff_hot (at ss_cold the fit gives 7.2 ns)
+     - 2.80 ns and 0.21 V/ns at tt, 2.84 ns and 0.25 V/ns at ff_hot (at ss_cold the fit gives 7.3 ns)
      - CI run, model bench
    * - Latch offset sigma, eight latches
-     - 6.8 mV at tt, 7.5 mV at ss_cold, 8.1 mV at ff_hot
+     - 7.8 mV at tt, 7.7 mV at ss_cold, 8.4 mV at ff_hot
      - CI run, model bench
 
 The offset under mismatch is an offset of every residue alike, which the back end's redundancy takes,
@@ -339,15 +339,8 @@ Limitations
 
 * Only the MDAC capacitor array and the OTA are drawn. The clock generator, the flash, the switches and
   the bias are schematics with estimated wire loads.
-* No transistor exceeds 1.95 V at the three sign-off corners, but three crossed corners do: sf at
-  1.9 V and 85 C (1.970 V) and ff with high R and C at 1.9 V and -40 C (1.964 V), at the gate of a
-  latch's output inverter, and fs at 1.9 V and 85 C (1.958 V), across the MDAC's reset delay.
-* The MDAC and the flash sample up to 0.60 ns apart at ss_cold, over the 0.5 ns of the plan. On
-  full-scale tones near 9 to 10 MHz at ss_cold no conversion left the redundancy (``make review-skew``).
-* The ac bench stalls at ff with high R and C, 1.9 V, -40 C, in the 2 Vpp range at code 5. The codes
-  that finished there gave 81.2 degrees or more.
-* The residue stretch goal of 2 mV is missed at ss_cold and 85 C (3.48 mV).
+* The residue stretch goal of 2 mV is missed at ss_cold and 85 C (3.52 mV).
 * The model leaves out the amplify-phase noise of the OTA, and it runs at the mid trim code 4 while
   the trim picks code 2.
 
-The stress, skew and ac items are open in the project's pending list.
+The residue offset under mismatch is open in the project's pending list.

@@ -6,7 +6,7 @@ worked concrete cases through it by hand and reported only faults that they coul
 then fixed, and every fix below is in the first cut of the circuits. A second reading of the plan gave
 four more cases (S1 to S4), and the review of the first cut gave R1 to R11. Each row names the run that covers it and what that run shows today: a make
 target where one is named, otherwise the CI sign-off run (``signoff run signoff/rimscale.toml``) of
-2026-12-20. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
+2026-12-21. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
 figures of R1 to R10 come from the current circuit, simulated with the drawn capacitor array and OTA
 extracted unless the row says otherwise.
 
@@ -97,8 +97,8 @@ Findings
        error per range from an MDAC run with a 20 ns longer amplify phase, and tau and slew from the
        closed-loop steps of the same run.
      - model_agreement at every corner, printed with and without the static term
-     - CI run of 2026-12-20: the model agrees with the transistors within 0.034 mV (tt), 0.042 mV
-       (ff_hot) and 0.304 mV (ss_cold), and within 1.88, 1.44 and 2.39 mV without the static term, which
+     - CI run of 2026-12-21: the model agrees with the transistors within 0.039 mV (tt), 0.063 mV
+       (ff_hot) and 0.495 mV (ss_cold), and within 1.83, 1.46 and 2.55 mV without the static term, which
        would miss the 1 mV row. At ss_cold the settling fit is the largest term.
    * - DR10 CI time
      - serious
@@ -112,7 +112,7 @@ Findings
      - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones, and
        the model encodes the same way (coarse_code in rimscale/model.py).
      - logic bench over all 64 words in both ranges; planted fault majority_vote
-     - CI run of 2026-12-20: no vector disagrees over the 128 conversions, and no output is unknown
+     - CI run of 2026-12-21: no vector disagrees over the 128 conversions, and no output is unknown
        after reset. The planted majority vote differs from the ones count on 51 of the 64 words (the
        34 of this row counted the ones of the corrected word; the planted rule encodes the position
        of its transition) and fails the logic row.
@@ -185,7 +185,7 @@ Review of the first cut
        its gate, the pair is 300 um by 0.5 um, and every OTA current is 1.5 times the first cut's to keep
        the settling with the larger load.
      - noise_2vpp at 85 C on every corner (noise bench)
-     - CI run of 2026-12-20, at 85 C: 209.0 uV at tt, 204.1 uV at ss_cold and 220.0 uV at ff_hot against
+     - CI run of 2026-12-21, at 85 C: 209.0 uV at tt, 204.1 uV at ss_cold and 220.0 uV at ff_hot against
        250 uV (sampled kT/C 108.5 to 124.5 uV, amplify phase 172.8 to 181.4 uV; summing-node load
        besides the capacitors 0.67 to 0.71 pF). At ff_hot the largest contributors at the output are
        the common-mode sink halves, the input pair and the folding sinks, about 116 to 130 uV each
@@ -195,48 +195,52 @@ Review of the first cut
      - The search took its guard bands from the process of the run, which a tester cannot know. One table,
        the largest drift of each code over tt, ss_cold and ff_hot, now serves every part.
      - ``make review-guardband``; residue rows at three temperatures on every corner
-     - The guard-band run of 2026-12-20 (drawn array and OTA extracted) gives 7.76, 4.56, 2.97, 1.62,
-       1.03, 1.04, 3.57 and 20.91 mV for codes 0 to 7, the table in rimscale/trim.py. The bands of codes
+     - The guard-band run of 2026-12-21 on the final circuit (drawn array and OTA extracted) gives 7.43,
+       4.19, 2.62, 1.91, 0.88, 0.84, 3.90 and 21.71 mV for codes 0 to 7, the table in rimscale/trim.py;
+       the run of 2026-12-20, before the crossing stress fixes, gave 7.76 to 20.91 mV. The bands of codes
        6 and 7 hold a start-up transient of an ss part at -40 C and 1.7 V that two warm-up conversions
        did not cover, and the search never reaches them. The trim picks code 2 at every corner.
-       In the CI run the residue rows meet 4 mV at every corner and temperature, worst 3.48 mV (1 Vpp)
-       and 3.45 mV (2 Vpp) at ss_cold and 85 C, 0.07 mV at tt and 27 C.
+       In the CI run of 2026-12-21 the residue rows meet 4 mV at every corner and temperature, worst
+       3.52 mV (1 Vpp) and 3.46 mV (2 Vpp) at ss_cold and 85 C, 0.16 and 0.05 mV at tt and 27 C.
    * - R3 ramp error is aperture delay
      - minor
      - The ramp compared each residue with the input at the fall of ph1e. It now finds the aperture
        delay of each range from its record, prints it, and compares with the input at that instant; the
        input's corners lie 10 ns past the sampling instants.
      - ramp bench (aperture_delay_1vpp_ns, aperture_delay_2vpp_ns, residue_error_*)
-     - CI run of 2026-12-20: aperture delay -0.32 ns (1 Vpp) and -0.22 ns (2 Vpp) at tt, -0.45 and
-       -0.40 ns at ss_cold, -0.26 and -0.22 ns at ff_hot. Residue error against the input at that
-       instant: 0.86 and 0.41 mV at tt, 1.54 and 1.25 mV at ss_cold, 3.59 and 1.37 mV at ff_hot, the
-       largest at the steep steps between the ramp's segments.
+     - CI run of 2026-12-21: aperture delay -0.42 ns (1 Vpp) and -0.31 ns (2 Vpp) at tt, -0.50 and
+       -0.50 ns at ss_cold, -0.37 and -0.27 ns at ff_hot; the generators' RC of R7 loads the input
+       lines and adds about 0.1 ns. Residue error against the input at that instant: 0.53 and 0.66 mV at
+       tt, 2.04 and 1.49 mV at ss_cold, 0.53 and 0.33 mV at ff_hot, the largest at the steep steps
+       between the ramp's segments.
    * - R4 device stress
      - serious
      - Nothing checked device voltages. ``make review-stress`` prints the largest gate-source, gate-drain
        and drain-source voltage of every transistor over full-scale conversions after warm-up, read from
        the simulated netlist, so it covers the extracted blocks too.
      - ``make review-stress`` (ff_hot, ss_cold); the stress bench at the crossings
-     - ff_hot: no transistor above 1.95 V (worst 1.948 V, the clock generator's d0a delay stage);
-       ss_cold: worst 1.869 V. About 31 mV of the first 2.01 V was trapezoidal ringing, so the stress
-       deck integrates with gear; the rest was fixed in the latches, the decode, the generators' clocks,
-       the clock generator and the bootstrap (Design failures, "Device stress in the clock generator,
-       the decode and the latches"). Three crossed corners are still over 1.95 V (sf_1v9_85
-       1.970 V, ff_rc_high 1.964 V, fs_1v9_85 1.958 V; see Crossed corners), so the row stays in the
-       pending list.
+     - Final circuit (runs of 2026-12-21, schematic with the array and OTA extracted): no transistor
+       above 1.95 V at ff_hot (worst 1.943 V, a bootstrap follower), ss_cold (1.871 V) or any of the
+       eight crossings (1.741 to 1.950 V). About 31 mV of the first 2.01 V was trapezoidal ringing, so
+       the stress deck integrates with gear; the rest was fixed in the latches, the decode, the
+       generators' clocks, the clock generator, the reset delay and the bootstrap (Design failures,
+       "Device stress in the clock generator, the decode and the latches"). At 1.9 V the margin is thin:
+       ff_rc_high reaches 1.9497 V at a latch output stage and a zero-decode device, sf_1v9_85 1.946 V
+       and fs_1v9_85 1.947 V.
    * - R5 offset under mismatch
      - serious
      - No residue run had mismatch. ``make review-mismatch`` runs the trim sequence at the mid code over
        10 fixed seeds at tt and splits each sample's error into an offset and a gain-like part.
      - ``make review-mismatch``
-     - At tt, mid code, drawn array and OTA extracted (run of 2026-12-20 on the final circuit): the
-       residue offset has a spread of 8.0 mV (sigma), the same in both ranges within 0.1 mV, so it comes
-       from the summing node. Input-referred that is 2.0 mV in the 1 Vpp range (mean -0.12 mV, largest
-       -3.08 mV) and 4.0 mV in the 2 Vpp range (mean -0.24 mV, largest -6.17 mV). The gain-like part is
-       0.41 to 1.02 mV. Six of the ten samples exceed 4 mV of residue error, the worst 13.2 mV (seed 9);
-       the run before the OTA was redrawn with wider fingers and before the stress fixes gave 9.3 mV
-       sigma and 22.7 mV worst. The redundancy takes an offset of this size, but it is listed in the
-       pending list.
+     - At tt, mid code, drawn array and OTA extracted (run of 2026-12-21 on the final circuit): the
+       residue offset has a spread of 5.5 mV (sigma), the same in both ranges within 0.1 mV, so it comes
+       from the summing node. Input-referred that is 1.37 mV in the 1 Vpp range (mean -0.30 mV, largest
+       -3.12 mV) and 2.75 mV in the 2 Vpp range (mean -0.60 mV, largest -6.27 mV). The gain-like part is
+       0.39 to 0.99 mV. Four of the ten samples exceed 4 mV of residue error, the worst 13.4 mV (seed 7).
+       The circuit before the crossing stress fixes and the generators' RC gave 8.0 mV sigma and six
+       samples over 4 mV; its netlist had fewer devices, so the same seeds drew other values, and the
+       two runs differ as ten-sample spreads do. The redundancy takes an offset of this size, but it is
+       listed in the pending list.
    * - R6 generated bench
      - minor
      - scripts/flash_bench.py now uses whole-word names and one short function a step. It writes the
@@ -249,17 +253,19 @@ Review of the first cut
      - The MDAC sampled up to 0.75 ns before the fall of ph1e and the flash 0.14 to 0.21 ns after it. The
        summing-node reset is 48 um and opens on its own copy of ph1e, four inverter stages later, with
        the strobe. A longer delay put the reset opening inside the latch regeneration, whose kick-back
-       reached the MDAC sample (Design failures, "Latch kick-back on the MDAC sample").
+       reached the MDAC sample (Design failures, "Latch kick-back on the MDAC sample"). The MDAC's lead
+       is the RC of its switches and summing node, while the reference generators followed the input
+       within 0.02 ns, so each generator now takes the input through its own 510 ohm and 0.3 pF, about
+       0.31 ns of lag at ss_cold (Design failures, "Sampling skew at ss_cold over budget").
      - ``make review-skew``: skew bench at every corner, tones bench at ss_cold
-     - Final circuit (run of 2026-12-20, offset grid 0.125 ns): skew 0.29 and 0.25 ns at tt (1 Vpp and
-       2 Vpp), 0.22 and 0.25 ns at ff_hot, but 0.57 and 0.60 ns at ss_cold, where the MDAC samples
-       0.47 and 0.37 ns before the fall of ph1e and the flash 0.10 and 0.22 ns after it. ss_cold was not
-       measured on the circuit before the stress fixes of R4, which made the latch decide about 0.1 ns
-       later at ss. The ss_cold skew is over the 0.5 ns budget and stays in the pending list.
-       The whole-stage tones at ss_cold on the final circuit (9.0625 MHz at -1 dBFS in the 2 Vpp range,
-       0.97 of full scale at 9.6875 MHz in the 1 Vpp range) gave no conversion outside the redundancy
-       and no wrong code; the largest residues were 0.281 V and 0.437 V, so 0.219 V and 0.063 V of
-       margin are left, and the MDAC's aperture delay was -0.36 and -0.49 ns.
+     - Final circuit (runs of 2026-12-21, offset grid 0.125 ns, schematic with the array and OTA
+       extracted): skew 0.01 and 0.03 ns at tt (1 Vpp and 2 Vpp), 0.18 and 0.20 ns at ss_cold, -0.06 and
+       -0.04 ns at ff_hot, where the MDAC samples 0.42 and 0.31 ns (tt), 0.57 and 0.48 ns (ss_cold) and
+       0.38 and 0.28 ns (ff_hot) before the fall of ph1e. Before the generators' RC it was 0.57 and
+       0.60 ns at ss_cold. The whole-stage tones at ss_cold (9.0625 MHz at -1 dBFS in the 2 Vpp range,
+       0.97 of full scale at 9.6875 MHz in the 1 Vpp range) gave no conversion outside the redundancy and
+       no wrong code; the largest residues were 0.282 V and 0.437 V, so 0.218 V and 0.063 V of margin
+       are left, and the MDAC's aperture delay was -0.47 and -0.59 ns.
    * - R8 noise budget at the wrong corner
      - serious
      - The budget is worked at ff_hot, where the kit's low capacitance makes the estimate largest. The
@@ -295,6 +301,8 @@ Review of the first cut
        drawn core": wider OTA fingers, KLU with a 1 ns step ceiling, one clocked cycle in the ac bench
        and a trim search that starts at code 2. The ac bench (4.7 against the plan's 2) and start-up
        (2.4 against 2) are over their lines of the plan's table, and every other run is within its line.
+       The CI run of 2026-12-21 on the final circuit (clean clone of 863d8f0, eight cores, empty HOME,
+       beside the crossed-corner runs) took 161.3 CPU-min and 37.3 min.
        The clean-clone CI of 05d239c on 8 cores then passed every configuration in 31.8 min and
        160 CPU-min.
    * - R11 fault on a drawn array
@@ -312,18 +320,22 @@ Crossed corners
 ---------------
 
 Each block's shortest bench ran once at the crossings that the specification's ranges allow
-(``make review-crossings``, review/crossings.toml, outside CI), on the final circuit of 2026-12-20 with
+(``make review-crossings``, review/crossings.toml, outside CI), on the final circuit of 2026-12-21 with
 the drawn array and OTA extracted: ss, 1.7 V, -40 C; ff, 1.7 V, 85 C; sf and fs at 1.7 V, -40 C and at
-1.9 V, 85 C; ff with high R and C at 1.9 V, -40 C; ss with low R and C at 1.7 V, -40 C. At every
-crossing the clock generator kept its orderings (ph1 falls after the latest decision, the DAC is held
-until the next stage has sampled), the switches stayed within 50 ohm (sampling) and 200 ohm (DAC,
-reset), the flash thresholds within 1.44 mV (1 Vpp) and 2.83 mV (2 Vpp), and start-up took 5 to 7 cycles.
-The phase margins were 80.8 degrees or more and the common-mode margins 66.4 degrees or more
-(fs_1v7_m40). At ff_rc_high (ff, high R and C, 1.9 V, -40 C) the ac bench stalled at range 2, code 5, in two
-runs of 15 minutes, one of them alone on the machine; the 13 codes that finished gave 81.2 degrees or
-more, and the case stays in the pending list. The stress check found three crossings over 1.95 V: sf_1v9_85 (1.970 V) and
-ff_rc_high (1.964 V) at the gate of the latch's output inverter, whose input dips 71 mV below ground as
-the latch resets, and fs_1v9_85 (1.958 V) across the MDAC's reset delay. These stay in the pending list.
-The first crossed-corner run, on the tree before the final OTA, reset and clock changes, had left
-start-up undecided at four crossings with a 630 ns record (now 780 ns) and stress above 1.95 V at every
-crossing.
+1.9 V, 85 C; ff with high R and C at 1.9 V, -40 C; ss with low R and C at 1.7 V, -40 C. All 152 checks
+of the table work. At every crossing the clock generator kept its orderings (ph1 falls after the latest
+decision, the DAC is held until the next stage has sampled) with 0.46 ns or more of non-overlap, the
+switches stayed within 50 ohm (sampling, 37.0 ohm at most) and 200 ohm (DAC and reset, 184.8 ohm at
+most), the flash thresholds within 1.64 mV (1 Vpp) and 3.00 mV (2 Vpp), start-up took 5 to 7 cycles,
+the phase margins were 80.8 degrees or more and the common-mode margins 66.4 degrees or more
+(fs_1v7_m40), and no transistor exceeded 1.95 V (worst 1.9497 V at ff_rc_high).
+
+Three things failed at the crossings on the way. The 1.9 V corners put transistors over 1.95 V (sf_1v9_85
+1.970 V and ff_rc_high 1.964 V at the latch's output inverter, whose input dipped 71 mV below ground as
+the latch reset, fs_1v9_85 1.958 V in the MDAC's reset delay), which the latch, clock-generator, reset
+delay and decode changes of R4 mended. The generators' RC of R7 first raised three crossings to 1.973 V
+as a bare resistor, and its capacitor mended that. The ac bench ran out of its 15 minutes at
+ff_rc_high, where every operating point needs gmin stepping; it needs 20 to 25 minutes there and the
+crossed-corner configuration triples the time-outs (Design failures, "ac bench too slow at one crossed
+corner"). The first crossed-corner run, on the tree before the final OTA, reset and clock changes, had
+left start-up undecided at four crossings with a 630 ns record (now 780 ns).

@@ -288,10 +288,11 @@ the first two reset-delay stages (the ph1e_d2 kick fell from 68 to 50 mV), and l
 dummies on the decode stacks took the rest. A first pass left ff_hot at 1.956 V, from the s1 nodes of the
 plus and minus stacks dipping 57 mV as both latch outputs fell, and wider holds (3 um) with 1.5 um
 dummies mended that. ph1 now falls and ph2 rises 0.09 to 0.15 ns later than before, inside the
-amplifying window, while the sampling edges (ph1e, the strobe and the reset opening) moved by 13 ps or
-less. The flash's resistor and capacitor against the sampling skew (Sampling skew at ss_cold over
-budget) were then added, and ph2eb, 1 mV over at ff with high R and C, got a wider load. The results
-are in the review table (Crossed corners).
+amplifying window (the worst residue after trim rose from 3.48 to 3.52 mV, ss_cold at 85 C), while
+the sampling edges (ph1e, the strobe and the reset opening) moved by 13 ps or less. The flash's resistor and capacitor against the sampling skew (Sampling skew at ss_cold over
+budget) were then added, and ph2eb, 1 mV over at ff with high R and C, got a wider load. The
+crossed-corner run of 2026-12-21 then found no transistor over 1.95 V at any crossing (worst 1.9497 V at
+ff with high R and C), nor at ff_hot (1.943 V) or ss_cold (1.871 V).
 
 OTA layout
 ----------
@@ -360,6 +361,9 @@ resistor in front of each generator's switches gave 0.30 ns of lag and a skew of
 behind it then carried the switches' clock kicks onto the latch inputs and back onto the clock lines,
 and three crossed corners went up to 1.973 V. Each generator now takes its input through 510 ohm with
 0.3 pF to ground, which gives about 0.31 ns of lag at ss_cold and holds that node against the kicks.
+The skew is now 0.01 and 0.03 ns at tt, 0.18 and 0.20 ns at ss_cold and -0.06 and -0.04 ns at ff_hot
+(``make review-skew`` of 2026-12-21). The capacitors load each input line with about 1.8 pF behind
+their resistors, which moves both instants about 0.1 ns earlier.
 
 Guard bands of the highest trim codes
 -------------------------------------
@@ -382,4 +386,5 @@ within the iteration limit, and each code runs nine operating points. Node hints
 brought the held operating points there to about 40 iterations but made those at tt four times slower,
 and a larger direct-iteration limit (itl1 of 300 and 1,000) gave no gain, so the bench is unchanged. The
 crossed-corner configuration triples every time-out (patience = 3), and the sign-off corners keep their
-15 minutes.
+15 minutes. The crossed-corner run of 2026-12-21 then finished at ff_rc_high in 1,491 s of analysis on a
+busy machine, with 81.24 degrees and a common-mode margin of 87.77 degrees.

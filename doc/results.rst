@@ -24,62 +24,62 @@
      - met
    * - Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted)
      - at most 4 mV
-     - 3.483 mV (ss_cold temp=85)
-     - 0.0729 to 3.483 mV
+     - 3.517 mV (ss_cold temp=85)
+     - 0.1635 to 3.517 mV
      - extracted array and OTA
      - met
    * - Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted)
      - at most 4 mV
-     - 3.449 mV (ss_cold temp=85)
-     - 0.0751 to 3.449 mV
+     - 3.461 mV (ss_cold temp=85)
+     - 0.0479 to 3.461 mV
      - extracted array and OTA
      - met
    * - Residue error after trim, 1 Vpp range, stretch goal
      - at most 2 mV
-     - 3.483 mV (ss_cold temp=85)
-     - 0.0729 to 3.483 mV
+     - 3.517 mV (ss_cold temp=85)
+     - 0.1635 to 3.517 mV
      - extracted array and OTA
      - stretch missed
    * - Residue error after trim, 2 Vpp range, stretch goal
      - at most 2 mV
-     - 3.449 mV (ss_cold temp=85)
-     - 0.0751 to 3.449 mV
+     - 3.461 mV (ss_cold temp=85)
+     - 0.0479 to 3.461 mV
      - extracted array and OTA
      - stretch missed
    * - Residue error at the mid trim code before trim, 1 Vpp range (reported only)
      - reported
-     - 1.336 mV (ss_cold temp=85)
-     - 0.0921 to 1.336 mV
+     - 1.304 mV (tt temp=-40)
+     - 0.1359 to 1.304 mV
      - extracted array and OTA
      - reported
    * - Residue error at the mid trim code before trim, 2 Vpp range (reported only)
      - reported
-     - 1.242 mV (tt temp=-40)
-     - 0.0653 to 1.242 mV
+     - 1.382 mV (tt temp=-40)
+     - 0.0838 to 1.382 mV
      - extracted array and OTA
      - reported
    * - Largest flash threshold error, input-referred, 1 Vpp range (transistors)
      - at most 40 mV
-     - 1.605 mV (ss_cold)
-     - 1.012 to 1.605 mV
+     - 1.595 mV (ss_cold)
+     - 1.21 to 1.595 mV
      - schematic
      - met
    * - Largest flash threshold error, input-referred, 2 Vpp range (transistors)
      - at most 60 mV
-     - 4.289 mV (ss_cold)
-     - 2.168 to 4.289 mV
+     - 4.525 mV (ss_cold)
+     - 2.33 to 4.525 mV
      - schematic
      - met
    * - Largest flash threshold error in each of 10 fixed-seed mismatch samples, 1 Vpp range (transistors)
      - at most 40 mV
-     - 19.97 mV (tt sample 3)
-     - 8.873 to 19.97 mV
+     - 21.11 mV (tt sample 8)
+     - 5.706 to 21.11 mV
      - schematic
      - met
    * - Largest flash threshold error in each of 10 fixed-seed mismatch samples, 2 Vpp range (transistors)
      - at most 60 mV
-     - 27.58 mV (tt sample 3)
-     - 11.43 to 27.58 mV
+     - 27.82 mV (tt sample 8)
+     - 7.538 to 27.82 mV
      - schematic
      - met
    * - OTA differential loop phase margin, amplify configuration, 1 Vpp range, worst trim code (extracted)
@@ -96,8 +96,8 @@
      - met
    * - OTA common-mode feedback loop phase margin, amplify configuration, worst trim code
      - at least 60 deg
-     - 68.84 deg (ss_cold)
-     - 68.84 to 89.91 deg
+     - 68.85 deg (ss_cold)
+     - 68.85 to 89.92 deg
      - extracted array and OTA
      - met
    * - Clock cycles from the supply reaching 90% until the bias, common-mode loop and bootstrap capacitors give a correct conversion
@@ -108,14 +108,14 @@
      - met
    * - SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors)
      - at least 66 dB
-     - 76.77 dB (ss_cold)
-     - 76.77 to 88.83 dB
+     - 77.56 dB (ss_cold)
+     - 77.56 to 91.67 dB
      - extracted array and OTA
      - met
    * - SFDR, 2 Vpp range, stretch goal
      - at least 72 dB
-     - 76.77 dB (ss_cold)
-     - 76.77 to 88.83 dB
+     - 77.56 dB (ss_cold)
+     - 77.56 to 91.67 dB
      - extracted array and OTA
      - stretch met
    * - Input-referred noise, 2 Vpp range, 85 C: an estimate from .noise plus kT/C
@@ -126,20 +126,20 @@
      - met
    * - Power at 20 MS/s while converting, bench reference excluded (transistors)
      - at most 3 mW
-     - 1.669 mW (tt)
-     - 1.669 to 1.669 mW
+     - 1.671 mW (tt)
+     - 1.671 to 1.671 mW
      - extracted array and OTA
      - met
    * - SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model)
      - at least 56 dB
-     - 65.87 dB (tt)
-     - 65.87 to 66.68 dB
+     - 65.96 dB (tt)
+     - 65.96 to 66.68 dB
      - model
      - met
    * - Largest difference between model and transistors in residue error, both ranges
      - at most 1 mV
-     - 0.3041 mV (ss_cold)
-     - 0.03389 to 0.3041 mV
+     - 0.4954 mV (ss_cold)
+     - 0.0386 to 0.4954 mV
      - model and extracted array and OTA
      - met
    * - Encoder vectors that disagree with the model's encoding
@@ -181,6 +181,6 @@
    * - OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted)
      - at least 60 deg
      - 79.65 deg (ff_hot)
-     - 79.65 to 85.9 deg
+     - 79.65 to 85.91 deg
      - extracted OTA
      - met

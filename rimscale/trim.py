@@ -9,15 +9,15 @@ from .measure import RANGE_NAME
 LIMIT_MV = 4.0
 # Largest drift of the worst residue error from 27 C, 1.8 V to the ends of the supply and temperature
 # ranges, for trim codes 0 to 7, over the tt, ss_cold and ff_hot processes (make review-guardband of
-# 2026-12-20, drawn capacitor array and OTA extracted). A tester cannot tell a part's process, so one
+# 2026-12-21, drawn capacitor array and OTA extracted). A tester cannot tell a part's process, so one
 # table serves every part. The bands of codes 6 and 7 are large because on an ss part at -40 C and
-# 1.7 V the run had not settled from its starting point within the two warm-up conversions (the third
-# conversion was 4.5 and 21.8 mV off, the fourth 0.2 and 3.4 mV); the search never reaches those codes.
-GUARD_BAND_MV = (7.76, 4.56, 2.97, 1.62, 1.03, 1.04, 3.57, 20.91)
+# 1.7 V the run has not settled from its starting point within the two warm-up conversions; the search
+# never reaches those codes.
+GUARD_BAND_MV = (7.43, 4.19, 2.62, 1.91, 0.88, 0.84, 3.90, 21.71)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4
-# the code that every corner took in the sign-off runs of 2026-12-20
+# the code that every corner took in the sign-off runs of 2026-12-21
 FIRST_GUESS = 2
 FULL_SCALE = {0: 0.485, 1: 0.97}
 WARM_UP = 2

@@ -8,7 +8,7 @@ XMIN strobeb strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 p
 
 * steer the tail current
 XMT tail strobeb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair current for 2 ns at ss
-XMA da inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ latch offset sigma 6.8 mV at tt over eight latches (model bench), within the flash rows
+XMA da inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ latch offset sigma 7.8 mV at tt over eight latches (model bench), within the flash rows
 XMB db inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMA
 
 * regenerate

@@ -20,7 +20,7 @@ encoder is SystemVerilog that runs in every transistor simulation through ngspic
 
 ## Results
 
-The rows of the specification, from the CI run of 2026-12-20 (`.ci/run` on a clean clone of 05d239c,
+The rows of the specification, from the CI run of 2026-12-21 (`.ci/run` on a clean clone of 863d8f0,
 `signoff run` on each configuration in signoff/, SIGNOFF PASS on all three) at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.7 V, high R and C) and ff_hot (ff, 85 C, 1.9 V, low R and C). In the models configuration every
 transistor row simulates the schematics with the drawn capacitor array and OTA replaced by their
@@ -33,38 +33,43 @@ run's records (`make signoff-plots`).
 |---|---|---|---|---|---|
 | Ramp conversions outside the redundancy, residues beyond 0.5 V and codes not seen, both ranges, typical (transistors) | at most 0 | 0 (tt) | 0 to 0 | extracted array and OTA | met |
 | Ramp conversions outside the redundancy, residues beyond 0.5 V and codes not seen, both ranges, every corner (transistors) | at most 0 | 0 (tt) | 0 to 0 | extracted array and OTA | met |
-| Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted) | at most 4 mV | 3.483 mV (ss_cold temp=85) | 0.0729 to 3.483 mV | extracted array and OTA | met |
-| Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted) | at most 4 mV | 3.449 mV (ss_cold temp=85) | 0.0751 to 3.449 mV | extracted array and OTA | met |
-| Residue error after trim, 1 Vpp range, stretch goal | at most 2 mV | 3.483 mV (ss_cold temp=85) | 0.0729 to 3.483 mV | extracted array and OTA | stretch missed |
-| Residue error after trim, 2 Vpp range, stretch goal | at most 2 mV | 3.449 mV (ss_cold temp=85) | 0.0751 to 3.449 mV | extracted array and OTA | stretch missed |
-| Residue error at the mid trim code before trim, 1 Vpp range (reported only) | reported | 1.336 mV (ss_cold temp=85) | 0.0921 to 1.336 mV | extracted array and OTA | reported |
-| Residue error at the mid trim code before trim, 2 Vpp range (reported only) | reported | 1.242 mV (tt temp=-40) | 0.0653 to 1.242 mV | extracted array and OTA | reported |
-| Largest flash threshold error, input-referred, 1 Vpp range (transistors) | at most 40 mV | 1.605 mV (ss_cold) | 1.012 to 1.605 mV | schematic | met |
-| Largest flash threshold error, input-referred, 2 Vpp range (transistors) | at most 60 mV | 4.289 mV (ss_cold) | 2.168 to 4.289 mV | schematic | met |
-| Largest flash threshold error in each of 10 fixed-seed mismatch samples, 1 Vpp range (transistors) | at most 40 mV | 19.97 mV (tt sample 3) | 8.873 to 19.97 mV | schematic | met |
-| Largest flash threshold error in each of 10 fixed-seed mismatch samples, 2 Vpp range (transistors) | at most 60 mV | 27.58 mV (tt sample 3) | 11.43 to 27.58 mV | schematic | met |
+| Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted) | at most 4 mV | 3.517 mV (ss_cold temp=85) | 0.1635 to 3.517 mV | extracted array and OTA | met |
+| Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted) | at most 4 mV | 3.461 mV (ss_cold temp=85) | 0.0479 to 3.461 mV | extracted array and OTA | met |
+| Residue error after trim, 1 Vpp range, stretch goal | at most 2 mV | 3.517 mV (ss_cold temp=85) | 0.1635 to 3.517 mV | extracted array and OTA | stretch missed |
+| Residue error after trim, 2 Vpp range, stretch goal | at most 2 mV | 3.461 mV (ss_cold temp=85) | 0.0479 to 3.461 mV | extracted array and OTA | stretch missed |
+| Residue error at the mid trim code before trim, 1 Vpp range (reported only) | reported | 1.304 mV (tt temp=-40) | 0.1359 to 1.304 mV | extracted array and OTA | reported |
+| Residue error at the mid trim code before trim, 2 Vpp range (reported only) | reported | 1.382 mV (tt temp=-40) | 0.0838 to 1.382 mV | extracted array and OTA | reported |
+| Largest flash threshold error, input-referred, 1 Vpp range (transistors) | at most 40 mV | 1.595 mV (ss_cold) | 1.21 to 1.595 mV | schematic | met |
+| Largest flash threshold error, input-referred, 2 Vpp range (transistors) | at most 60 mV | 4.525 mV (ss_cold) | 2.33 to 4.525 mV | schematic | met |
+| Largest flash threshold error in each of 10 fixed-seed mismatch samples, 1 Vpp range (transistors) | at most 40 mV | 21.11 mV (tt sample 8) | 5.706 to 21.11 mV | schematic | met |
+| Largest flash threshold error in each of 10 fixed-seed mismatch samples, 2 Vpp range (transistors) | at most 60 mV | 27.82 mV (tt sample 8) | 7.538 to 27.82 mV | schematic | met |
 | OTA differential loop phase margin, amplify configuration, 1 Vpp range, worst trim code (extracted) | at least 60 deg | 80.22 deg (ff_hot) | 80.22 to 86.94 deg | extracted array and OTA | met |
 | OTA differential loop phase margin, amplify configuration, 2 Vpp range, worst trim code (extracted) | at least 60 deg | 80.22 deg (ff_hot) | 80.22 to 86.94 deg | extracted array and OTA | met |
-| OTA common-mode feedback loop phase margin, amplify configuration, worst trim code | at least 60 deg | 68.84 deg (ss_cold) | 68.84 to 89.91 deg | extracted array and OTA | met |
+| OTA common-mode feedback loop phase margin, amplify configuration, worst trim code | at least 60 deg | 68.85 deg (ss_cold) | 68.85 to 89.92 deg | extracted array and OTA | met |
 | Clock cycles from the supply reaching 90% until the bias, common-mode loop and bootstrap capacitors give a correct conversion | at most 40 cycles | 8 cycles (ss_cold) | 6 to 8 cycles | extracted array and OTA | met |
-| SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors) | at least 66 dB | 76.77 dB (ss_cold) | 76.77 to 88.83 dB | extracted array and OTA | met |
-| SFDR, 2 Vpp range, stretch goal | at least 72 dB | 76.77 dB (ss_cold) | 76.77 to 88.83 dB | extracted array and OTA | stretch met |
+| SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors) | at least 66 dB | 77.56 dB (ss_cold) | 77.56 to 91.67 dB | extracted array and OTA | met |
+| SFDR, 2 Vpp range, stretch goal | at least 72 dB | 77.56 dB (ss_cold) | 77.56 to 91.67 dB | extracted array and OTA | stretch met |
 | Input-referred noise, 2 Vpp range, 85 C: an estimate from .noise plus kT/C | at most 250 uV | 220 uV (ff_hot temp=85) | 204.1 to 220 uV | extracted array and OTA | met |
-| Power at 20 MS/s while converting, bench reference excluded (transistors) | at most 3 mW | 1.669 mW (tt) | 1.669 to 1.669 mW | extracted array and OTA | met |
-| SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model) | at least 56 dB | 65.87 dB (tt) | 65.87 to 66.68 dB | model | met |
-| Largest difference between model and transistors in residue error, both ranges | at most 1 mV | 0.3041 mV (ss_cold) | 0.03389 to 0.3041 mV | model and extracted array and OTA | met |
+| Power at 20 MS/s while converting, bench reference excluded (transistors) | at most 3 mW | 1.671 mW (tt) | 1.671 to 1.671 mW | extracted array and OTA | met |
+| SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model) | at least 56 dB | 65.96 dB (tt) | 65.96 to 66.68 dB | model | met |
+| Largest difference between model and transistors in residue error, both ranges | at most 1 mV | 0.4954 mV (ss_cold) | 0.0386 to 0.4954 mV | model and extracted array and OTA | met |
 | Encoder vectors that disagree with the model's encoding | at most 0 | 0 (tt) | 0 to 0 | RTL (Icarus) | met |
 | Encoder outputs still unknown after reset | at most 0 | 0 (tt) | 0 to 0 | RTL (Icarus) | met |
 | Routing violations of the encoder in the stock OpenROAD flow | at most 0 | 0 (tt) | 0 to 0 | routed encoder | met |
 | Worst setup or hold slack of the routed encoder at the slow corner, 5% derate | at least 0 ns | 0.67 ns (tt) | 0.67 to 0.67 ns | routed encoder | met |
 | Worst setup or hold slack of the routed encoder at the fast corner, 5% derate | at least 0 ns | 0.203 ns (tt) | 0.203 to 0.203 ns | routed encoder | met |
 | Largest systematic difference between any sampling capacitor and the feedback capacitor of its side, bottom plate to summing node, parasitics of the drawn array included (extracted) | at most 300 ppm | 0 ppm (tt) | 0 to 0 ppm | extracted array | met |
-| OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted) | at least 60 deg | 79.65 deg (ff_hot) | 79.65 to 85.9 deg | extracted OTA | met |
+| OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted) | at least 60 deg | 79.65 deg (ff_hot) | 79.65 to 85.91 deg | extracted OTA | met |
 
 The stage's offset under mismatch, from ten fixed-seed samples at tt (`make review-mismatch`, mid trim
-code, extracted array and OTA, run of 2026-12-20), has a sigma of 2.0 mV at the input in the 1 Vpp
-range and 4.0 mV in the 2 Vpp range (8.0 mV at the residue). The residue rows are judged without
+code, extracted array and OTA, run of 2026-12-21), has a sigma of 1.37 mV at the input in the 1 Vpp
+range and 2.75 mV in the 2 Vpp range (5.5 mV at the residue). The residue rows are judged without
 mismatch.
+
+At the eight crossed corners of review/crossings.toml (`make review-crossings`, run of 2026-12-21,
+extracted array and OTA) every block's shortest bench works, and no transistor exceeds 1.95 V there or
+at the sign-off corners (worst 1.9497 V, ff with high R and C at 1.9 V and -40 C). The MDAC and the
+flash sample within 0.20 ns of each other at tt, ss_cold and ff_hot (`make review-skew`).
 
 The trim picks code 2 at every corner. The plot shows code and residue against the input for the ramp
 at tt, from the ramp record of the same run (extracted array and OTA):
@@ -146,16 +151,10 @@ mismatch samples combine the flash's generators with other draws of the same lat
 
 - The clock generator, flash, switches and bias are schematics with estimated wire loads. Only the
   capacitor array and the OTA are drawn.
-- No transistor exceeds 1.95 V at the three sign-off corners, but three crossed corners do (sf at
-  1.9 V and 85 C 1.970 V, ff with high R and C at 1.9 V and -40 C 1.964 V, fs at 1.9 V and 85 C
-  1.958 V; `make review-stress`, `make review-crossings`).
-- The MDAC and the flash sample 0.57 and 0.60 ns apart at ss_cold, over the plan's 0.5 ns
-  (`make review-skew`); on the fast tones at ss_cold no conversion left the redundancy.
-- The ac bench stalls at the crossed corner ff with high R and C, 2 Vpp range, code 5.
-- Under mismatch the residue offset has a sigma of 8.0 mV at tt, and 6 of 10 samples exceed 4 mV of
-  residue error (`make review-mismatch`).
+- Under mismatch the residue offset has a sigma of 5.5 mV at tt, and 4 of 10 samples exceed 4 mV of
+  residue error, the worst 13.4 mV (`make review-mismatch`).
 
-Each of these is listed in `signoff/pending`. The whole CI took 138.5 CPU-min and 75.5 min on two
+The offset is listed in `signoff/pending`. The whole CI took 138.5 CPU-min and 75.5 min on two
 cores (design review, R10).
 
 ## Layout of the project
