@@ -238,8 +238,8 @@ Review of the first cut
        -3.12 mV) and 2.75 mV in the 2 Vpp range (mean -0.60 mV, largest -6.27 mV). The gain-like part is
        0.39 to 0.99 mV. Four of the ten samples exceed 4 mV of residue error, the worst 13.4 mV (seed 7).
        The circuit before the crossing stress fixes and the generators' RC gave 8.0 mV sigma and six
-       samples over 4 mV; its netlist had fewer devices, so the same seeds drew other values, and the
-       two runs differ as ten-sample spreads do. The redundancy takes an offset of this size, but it is
+       samples over 4 mV. Its netlist had fewer devices, so the same seeds probably drew other values,
+       and the two runs differ about as much as ten-sample spreads can. The redundancy takes an offset of this size, but it is
        listed in the pending list.
    * - R6 generated bench
      - minor
