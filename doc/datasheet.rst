@@ -73,7 +73,7 @@ Operation
 
 CLK high is the sampling phase. The input is tracked on the bottom plates of the MDAC capacitors through
 bootstrapped switches and on the bottom plates of the flash reference generators through CMOS switches.
-Each generator takes the input through its own RC (510 ohm and 0.3 pF), which delays it by about as much
+Each generator takes the input through its own RC (510 ohm and 0.3 pF), which delays it by nearly as much
 as the MDAC's switches and summing node delay the MDAC sample, so both sample nearly the same input.
 The fall of ph1e, about 0.3 ns after the fall of CLK, fires the six latches, and a copy of ph1e four
 inverter stages later opens the summing-node reset, which fixes the MDAC sample at about the same instant.

@@ -285,11 +285,11 @@ strobeb rises slowly and the 3 um equaliser joins xa and xb before the resets pu
 ff with high R and C, 22 ps more decision time at ss with 1 mV). A slower pull-up on ph1e, MOS loads on
 the lightly loaded clock-generator nodes (r1s, r2s, n1s, ph2eb, l1a, dda, d0a, d0b), smaller pull-ups in
 the first two reset-delay stages (the ph1e_d2 kick fell from 68 to 50 mV), and loads, wider holds and
-dummies on the decode stacks took the rest. A first pass left ff_hot at 1.956 V, from the s1 nodes of the
+dummies on the decode stacks took the rest. An intermediate pass left ff_hot at 1.956 V, from the s1 nodes of the
 plus and minus stacks dipping 57 mV as both latch outputs fell, and wider holds (3 um) with 1.5 um
 dummies mended that. ph1 now falls and ph2 rises 0.09 to 0.15 ns later than before, inside the
-amplifying window (the worst residue after trim rose from 3.48 to 3.52 mV, ss_cold at 85 C), while
-the sampling edges (ph1e, the strobe and the reset opening) moved by 13 ps or less. The flash's resistor and capacitor against the sampling skew (Sampling skew at ss_cold over
+amplifying window, and the worst residue after trim is now 3.52 mV instead of 3.48 mV (ss_cold at
+85 C), while the sampling edges (ph1e, the strobe and the reset opening) moved by 13 ps or less. The flash's resistor and capacitor against the sampling skew (Sampling skew at ss_cold over
 budget) were then added, and ph2eb, 1 mV over at ff with high R and C, got a wider load. The
 crossed-corner run of 2026-12-21 then found no transistor over 1.95 V at any crossing (worst 1.9497 V at
 ff with high R and C), nor at ff_hot (1.943 V) or ss_cold (1.871 V).
@@ -355,8 +355,9 @@ within 0.02 ns, because their top plates float during phase 1 and their bottom p
 
 Halving the generator switches left the flash instant where it was on the bench's 0.125 ns grid.
 Long-channel switches (L 1.0 and 1.2 um, 0.42 um a unit) gave the generators 0.28 ns of lag and a
-skew of 0.24 ns at ss_cold, but their channel charge pulled the latch inputs 146 mV below ground at
-ff with high R and C, 1.9 V and -40 C, which put 2.045 V on the input pairs. A bare 1.7 kohm poly
+skew of 0.24 ns at ss_cold, but the latch inputs then dipped 146 mV below ground at ff with high R and
+C, 1.9 V and -40 C, probably from the longer switches' larger channel charge, which put 2.045 V on the
+input pairs. A bare 1.7 kohm poly
 resistor in front of each generator's switches gave 0.30 ns of lag and a skew of 0.20 ns, but the node
 behind it then carried the switches' clock kicks onto the latch inputs and back onto the clock lines,
 and three crossed corners went up to 1.973 V. Each generator now takes its input through 510 ohm with
@@ -383,7 +384,7 @@ minutes. It had not stalled: the deck run without a limit finished all 16 codes 
 about 1,300 iterations of gmin stepping (44 to 57 direct iterations at tt), because the chain of logic
 from the clock generator through the DAC decode to the bootstrap drivers can't be solved from scratch
 within the iteration limit, and each code runs nine operating points. Node hints on the logic nodes
-brought the held operating points there to about 40 iterations but made those at tt four times slower,
+brought the held operating points there to about 40 iterations but raised those at tt from 44 to 210,
 and a larger direct-iteration limit (itl1 of 300 and 1,000) gave no gain, so the bench is unchanged. The
 crossed-corner configuration triples every time-out (patience = 3), and the sign-off corners keep their
 15 minutes. The crossed-corner run of 2026-12-21 then finished at ff_rc_high in 1,491 s of analysis on a

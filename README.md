@@ -69,7 +69,7 @@ mismatch.
 At the eight crossed corners of review/crossings.toml (`make review-crossings`, run of 2026-12-21,
 extracted array and OTA) every block's shortest bench works, and no transistor exceeds 1.95 V there or
 at the sign-off corners (worst 1.9497 V, ff with high R and C at 1.9 V and -40 C). The MDAC and the
-flash sample within 0.20 ns of each other at tt, ss_cold and ff_hot (`make review-skew`).
+flash sample at most 0.21 ns apart at tt, ss_cold and ff_hot (`make review-skew`).
 
 The trim picks code 2 at every corner. The plot shows code and residue against the input for the ramp
 at tt, from the ramp record of the same run (extracted array and OTA):
