@@ -197,7 +197,7 @@ Other figures of the same run and of the review runs:
      - Run and netlist
    * - Trim code chosen
      - 2 at every corner
-     - CI run, trim bench
+     - CI run, trim bench, extracted array and OTA
    * - Power while converting
      - 1.67 mW at tt, 1.46 mW at ss_cold, 1.90 mW at ff_hot
      - CI run, sfdr bench, extracted array and OTA
@@ -213,16 +213,16 @@ Other figures of the same run and of the review runs:
      - ``make review-mismatch`` of 2026-12-21, extracted array and OTA
    * - Noise at 85 C, ff_hot
      - sampled kT/C 124.5 uV and amplify phase 181.4 uV at the input, 220.0 uV in all
-     - CI run, noise bench (estimate)
+     - CI run, noise bench (estimate), extracted array and OTA
    * - OTA DC gain in the amplify configuration
      - 67.4 dB at tt, 69.2 dB at ss_cold, 64.6 dB at ff_hot
-     - CI run, model bench
+     - CI run, model bench, extracted array and OTA
    * - Closed-loop time constant and slew rate
      - 2.80 ns and 0.21 V/ns at tt, 2.84 ns and 0.25 V/ns at ff_hot (at ss_cold the fit gives 7.3 ns)
-     - CI run, model bench
+     - CI run, model bench, extracted array and OTA
    * - Latch offset sigma, eight latches
      - 7.8 mV at tt, 7.7 mV at ss_cold, 8.4 mV at ff_hot
-     - CI run, model bench
+     - CI run, model bench, schematic latches
 
 The offset under mismatch is an offset of every residue alike, which the back end's redundancy takes,
 but it uses part of the margin that the flash thresholds leave. The residue rows are judged without
@@ -343,4 +343,4 @@ Limitations
 * The model leaves out the amplify-phase noise of the OTA, and it runs at the mid trim code 4 while
   the trim picks code 2.
 
-The residue offset under mismatch is open in the project's pending list.
+The residue offset under mismatch and the missed stretch goal are open in the project's pending list.

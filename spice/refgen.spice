@@ -24,8 +24,8 @@ XC16 out b5 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 $ 25 fF unit, ratio error 0.1
 XMR out ph2d vtop vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 400 fF settles in 1 ns at ss
 
 * lag the input like the MDAC
-* The MDAC holds the input of about 0.5 ns before its reset opens at ss_cold, through its switches and
-* summing-node RC. This RC gives the generator about 0.3 ns of the same lag there, so the flash decides
+* The MDAC's switches and summing-node RC delay its sample of the input by roughly 0.5 ns at ss_cold.
+* This RC gives the generator about 0.3 ns of the same lag there, so the flash decides
 * on nearly the same sample. The capacitor holds ins against the switches' clock kicks, which a bare
 * resistor let through to the latch inputs and the clock lines.
 XRIN in ins vss sky130_fd_pr__res_high_po_1p41 L=1.0 $ 510 ohm at tt, 560 ohm at ss_cold

@@ -69,7 +69,8 @@ mismatch.
 At the eight crossed corners of review/crossings.toml (`make review-crossings`, run of 2026-12-21,
 extracted array and OTA) every block's shortest bench works, and no transistor exceeds 1.95 V there or
 at the sign-off corners (worst 1.9497 V, ff with high R and C at 1.9 V and -40 C). The MDAC and the
-flash sample at most 0.21 ns apart at tt, ss_cold and ff_hot (`make review-skew`).
+flash sample at most 0.21 ns apart at tt, ss_cold and ff_hot (`make review-skew`, run of 2026-12-21,
+extracted array and OTA).
 
 The trim picks code 2 at every corner. The plot shows code and residue against the input for the ramp
 at tt, from the ramp record of the same run (extracted array and OTA):
@@ -154,8 +155,9 @@ mismatch samples combine the flash's generators with other draws of the same lat
 - Under mismatch the residue offset has a sigma of 5.5 mV at tt, and 4 of 10 samples exceed 4 mV of
   residue error, the worst 13.4 mV (`make review-mismatch`).
 
-The offset is listed in `signoff/pending`. The whole CI took 138.5 CPU-min and 75.5 min on two
-cores (design review, R10).
+The offset and the missed residue stretch goal are listed in `signoff/pending`. The last whole CI timed
+on two cores (clean clone of c5b29de, an earlier circuit) took 138.5 CPU-min and 75.5 min; the CI run
+of 2026-12-21 on eight cores took 161.3 CPU-min (design review, R10).
 
 ## Layout of the project
 
