@@ -13,9 +13,9 @@ rrefn vrefn_s vrefn 10
 vcm_source vcm_s 0 0.9
 rvcm vcm_s vcm 10
 
-* bias current with its source resistance
+* bias current on its wire
 ibias_source vsup ibias 20u
-ribias_source vsup ibias 1meg
+cw_ibias ibias 0 1p
 
 * trim code
 vtrim2 trim2_s 0 {trim_bit2 * vdd}

@@ -12,9 +12,9 @@ rrefn vrefn_s vrefn 10
 vcm_source vcm_s 0 0.9
 rvcm vcm_s vcm 10
 
-* bias current with its source resistance
+* bias current on its wire
 ibias_source vsup ibias 20u
-ribias_source vsup ibias 1meg
+cw_ibias ibias 0 1p
 
 * mid trim code, 2 Vpp range
 vtrim2 trim2_s 0 dc {vdd}

@@ -29,7 +29,7 @@ vrange_source range_s 0 pwl(0 0 468n 0 468.2n {vdd} 942n {vdd} 942.2n 0 1042n 0 
 .tran 1n 1262n
 .control
 save v(vinp_s) v(vinn_s) v(xdut.ph1e) v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)
-+ v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn) v(plate_p) v(plate_n)
++ v(code2) v(code1) v(code0) v(flag) v(vresp) v(vresn)
 run
 rusage time
 set wr_singlescale
@@ -37,8 +37,8 @@ set wr_vecnames
 let vinp = v(vinp_s)
 let vinn = v(vinn_s)
 let ph1e = v(xdut.ph1e)
-let heldp = v(nextp) - v(plate_p)
-let heldn = v(nextn) - v(plate_n)
-wrdata ramp.txt vinp vinn ph1e v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(code2) v(code1) v(code0) v(flag) heldp heldn
+let resp = v(vresp)
+let resn = v(vresn)
+wrdata ramp.txt vinp vinn ph1e v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(code2) v(code1) v(code0) v(flag) resp resn
 .endc
 .end

@@ -120,9 +120,10 @@ def conversions(table, vdd, skip=0, code_delay=3e-9, aperture=0.0):
     """One Conversion for each sampling instant whose residue and code lie inside the record.
 
     The sampling instant is the fall of ph1e, and the input is read aperture
-    seconds after it (a number, or one for each range in a dict). The residue is read on the next stage's capacitors just
-    after ph2e falls, and the code and flag of the encoder code_delay after
-    that, once the encoder has registered them.
+    seconds after it (a number, or one for each range in a dict). The residue
+    is VRESP - VRESN at the fall of ph2e through half the supply, the instant
+    at which the next stage takes it. The code and flag of the encoder are read
+    code_delay after that, once the encoder has registered them.
     """
     time = table["time"]
     half = vdd / 2
@@ -144,7 +145,7 @@ def conversions(table, vdd, skip=0, code_delay=3e-9, aperture=0.0):
         code_bits = bits(time, [table["code2"], table["code1"], table["code0"]], read_time, half)
         code = int(4 * code_bits[0][0] + 2 * code_bits[1][0] + code_bits[2][0])
         flag = int(at(time, table["flag"], read_time)[0] > half)
-        residue = float(at(time, table["heldp"] - table["heldn"], end_time + 0.5e-9)[0])
+        residue = float(at(time, table["resp"] - table["resn"], end_time)[0])
         found.append(Conversion(sample_time, vin, range_used, int(sum(bit[0] for bit in therm)), code, flag, residue, end_time))
     if not found:
         raise MeasureError("the record holds no whole conversion")

@@ -232,28 +232,30 @@ def step_deck(header_text, netlist, values, ranges, lows):
         # The settled tails are slow and smooth, so the time step may grow to 0.5 ns there.
         f".tran 0.2n {stop:.1f}n 0 0.5n",
         ".control",
-        "save v(vinp_s) v(vinn_s) v(ph1e) v(ph2e) v(vresp) v(vresn) v(nextp) v(nextn) v(plate_p) v(plate_n)",
+        "save v(vinp_s) v(vinn_s) v(ph1e) v(ph2e) v(vresp) v(vresn)",
         "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
         "let vin = v(vinp_s) - v(vinn_s)", "let ph1e = v(ph1e)", "let ph2e = v(ph2e)", "let out = v(vresp) - v(vresn)",
-        "let held = v(nextp) - v(plate_p) - v(nextn) + v(plate_n)",
-        "wrdata model_step.txt vin ph1e ph2e out held",
+        "wrdata model_step.txt vin ph1e ph2e out",
         ".endc"]
 
 
 def step_conversions(table, vdd, count):
-    """Sampling instant, end, input, held residue and output waveform of each conversion."""
+    """Sampling instant, end, input, residue and output waveform of each conversion.
+
+    The residue is the output at the fall of ph2e through half the supply, where the next stage takes it.
+    """
     time = table["time"]
     samples = crossings(time, table["ph1e"], vdd / 2, "fall")
     ends = crossings(time, table["ph2e"], vdd / 2, "fall")
     found = []
     for sample in samples:
         later = ends[ends > sample]
-        if not later.size or later[0] + 0.5e-9 > time[-1]:
+        if not later.size:
             break
         end = later[0]
         span = (time >= sample) & (time <= end)
         found.append({"sample": sample, "end": end, "vin": float(at(time, table["vin"], sample)[0]),
-                      "held": float(at(time, table["held"], end + 0.5e-9)[0]),
+                      "residue": float(at(time, table["out"], end)[0]),
                       "time": time[span] - sample, "out": table["out"][span]})
     if len(found) != count:
         raise MeasureError(f"the step run holds {len(found)} conversions, not {count}")
@@ -320,7 +322,7 @@ def step_run(folder, header_text, netlist, vdd):
     values, ranges = trim.sequence()
     lows = [FAST_LOW_NS if number < trim.WARM_UP else SLOW_LOW_NS for number in range(len(values))]
     simulate(folder, "model_step", step_deck(header_text, netlist, values, ranges, lows))
-    table = read_table(Path(folder) / "model_step.txt", ["time", "vin", "ph1e", "ph2e", "out", "held"])
+    table = read_table(Path(folder) / "model_step.txt", ["time", "vin", "ph1e", "ph2e", "out"])
     records = step_conversions(table, vdd, len(values))
     for record, used in zip(records, ranges):
         record["range"] = used
@@ -532,7 +534,7 @@ def main():
             for record in chosen:
                 _, k = bare.decide(record["vin"], used)
                 settled.append(float(bare.settled(record["vin"], used, k)[0]))
-            offset, gain = static_fit(settled, [record["held"] for record in chosen])
+            offset, gain = static_fit(settled, [record["residue"] for record in chosen])
             figures[f"offset_{name}_mv"] = offset * 1e3
             figures[f"gain_error_{name}"] = gain
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from .measure import RANGE_NAME, MeasureError, aperture_delays, conversions, ramp_failures, read_table, worst_error
 
 COLUMNS = ["time", "vinp", "vinn", "ph1e", "ph2e", "range_q", "t1", "t2", "t3", "t4", "t5", "t6",
-           "code2", "code1", "code0", "flag", "heldp", "heldn"]
+           "code2", "code1", "code0", "flag", "resp", "resn"]
 WARM_UP = 2
 
 

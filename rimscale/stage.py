@@ -121,11 +121,11 @@ def run(folder, name, header_text, netlist, stimulus, count, code, vdd, flash=Tr
     # by less than 0.03 mV against Sparse with a 0.2 ns ceiling
     lines += [trim_parameters(code), *stimulus, ".options klu", f".tran 1n {stop * 1e9:.1f}n", ".control",
               f"save v(vinp_s) v(vinn_s) v({sampling}) v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)"
-              " v(code2) v(code1) v(code0) v(flag) v(nextp) v(nextn) v(plate_p) v(plate_n) i(vsupply)",
+              " v(code2) v(code1) v(code0) v(flag) v(vresp) v(vresn) i(vsupply)",
               "run", "rusage time", "set wr_singlescale", "set wr_vecnames",
-              "let vinp = v(vinp_s)", "let vinn = v(vinn_s)", f"let ph1e = v({sampling})", "let heldp = v(nextp) - v(plate_p)", "let heldn = v(nextn) - v(plate_n)",
+              "let vinp = v(vinp_s)", "let vinn = v(vinn_s)", f"let ph1e = v({sampling})", "let resp = v(vresp)", "let resn = v(vresn)",
               f"wrdata {name}.txt vinp vinn ph1e v(ph2e) v(range_q) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6)"
-              " v(code2) v(code1) v(code0) v(flag) heldp heldn",
+              " v(code2) v(code1) v(code0) v(flag) resp resn",
               f"meas tran supply_current avg i(vsupply) from={sample_time(2) * 1e9:.1f}n to={sample_time(count - 1) * 1e9:.1f}n",
               ".endc", ".end"]
     deck = folder / f"{name}.sp"

@@ -10,6 +10,7 @@ from .ramp import COLUMNS
 
 WARM_UP = 3
 JUDGED = 24
+NYQUIST_AMPLITUDE = 0.485
 
 
 @dataclass(frozen=True)
@@ -27,8 +28,8 @@ class Tone:
         return self.signal_bin / sfdr.SAMPLES / stage.PERIOD
 
 
-# The 2 Vpp tone of the sfdr bench, and a full-scale tone near Nyquist in the 1 Vpp range
-TONES = (Tone(1, sfdr.SIGNAL_BIN, sfdr.AMPLITUDE), Tone(0, 31, trim.FULL_SCALE[0]))
+# The 2 Vpp tone of the sfdr bench, and a tone near Nyquist at 0.97 of full scale in the 1 Vpp range
+TONES = (Tone(1, sfdr.SIGNAL_BIN, sfdr.AMPLITUDE), Tone(0, 31, NYQUIST_AMPLITUDE))
 
 
 def tone_source(tone):

@@ -19,20 +19,22 @@ SEARCH_VDD = 1.8
 MID_CODE = 4
 # the code that every corner took in the sign-off runs of 2026-12-21
 FIRST_GUESS = 2
-FULL_SCALE = {0: 0.485, 1: 0.97}
+TRIM_INPUT = {0: 0.485, 1: 0.97}
+FULL_SCALE = {0: 0.499, 1: 0.998}
 WARM_UP = 2
 
 
 def sequence():
-    """Largest residues of alternating sign in both ranges: each is measured just after one of the other sign.
+    """Inputs of alternating sign in both ranges: each residue is measured just after one of the other sign.
 
-    The first pair, in the 1 Vpp range, is the warm-up.
+    A full-scale pair in the 1 Vpp range is the warm-up. Each range then takes a pair at the trim input
+    and a pair at full scale.
     """
-    values, ranges = [], []
-    for used, pairs in ((0, 2), (1, 1)):
-        swing = FULL_SCALE[used]
-        values += [swing, -swing] * pairs
-        ranges += [used] * 2 * pairs
+    values, ranges = [FULL_SCALE[0], -FULL_SCALE[0]], [0] * WARM_UP
+    for used in (0, 1):
+        for swing in (TRIM_INPUT[used], FULL_SCALE[used]):
+            values += [swing, -swing]
+            ranges += [used, used]
     return values, ranges
 
 

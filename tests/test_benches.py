@@ -80,24 +80,44 @@ def test_search_fails_on_a_garbled_guard_band_table(monkeypatch):
             trim.search("folder", "header", "netlist")
 
 
+def sequence_records(errors):
+    """Conversions of the trim sequence with the given signed residue errors."""
+    values, ranges = trim.sequence()
+    assert len(errors) == len(values)
+    records = []
+    for number, (vin, used, error) in enumerate(zip(values, ranges, errors)):
+        code = 6 if vin > 0 else 0
+        ideal = measure.GAIN[used] * vin - (code - 3) * measure.VREF
+        records.append(conversion(vin, code, ideal + error, used, number=number))
+    return records
+
+
 def test_residue_errors_pick_the_worst_of_each_range(monkeypatch):
-    print("errors of +2 mV and -5 mV, in both orders, skipping the warm-up")
+    print("errors of +2 mV and -5 mV, in both orders, skipping the warm-up; -3 mV at 2 Vpp full scale")
     for pair in ((0.002, -0.005), (-0.005, 0.002)):
-        records = [conversion(0.485, 6, 0.44 + 0.1, number=0), conversion(-0.485, 0, -0.44 - 0.1, number=1)]
-        records += [conversion(0.485, 6, 0.44 + pair[0], number=2), conversion(-0.485, 0, -0.44 + pair[1], number=3)]
-        records += [conversion(0.97, 6, 0.44 + 0.001, 1, number=4 + index) for index in range(4)]
+        records = sequence_records([0.1, -0.1, *pair, 0.001, -0.001, 0.001, 0.001, 0.001, -0.003])
         monkeypatch.setattr(stage, "run", lambda *args, records=records, **kwargs: (records, 1e-3))
         errors, _ = trim.residue_errors("folder", "", "netlist", 4, 1.8, "name")
         assert errors[0] == pytest.approx(5.0, abs=1e-6)
-        assert errors[1] == pytest.approx(1.0, abs=1e-6)
+        assert errors[1] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_residue_errors_judge_the_full_scale_inputs(monkeypatch):
+    print("the worst error of each range on its full-scale pair, +6 mV and -4 mV")
+    records = sequence_records([0.1, -0.1, 0.001, 0.001, 0.006, 0.001, 0.001, 0.001, 0.001, -0.004])
+    monkeypatch.setattr(stage, "run", lambda *args, **kwargs: (records, 1e-3))
+    errors, _ = trim.residue_errors("folder", "", "netlist", 4, 1.8, "name")
+    assert errors[0] == pytest.approx(6.0, abs=1e-6)
+    assert errors[1] == pytest.approx(4.0, abs=1e-6)
 
 
 def test_trim_sequence_alternates_sign_in_both_ranges():
-    print("each residue follows one of the other sign")
+    print("full-scale warm-up, then trim and full-scale inputs of both signs, each after one of the other sign")
     values, ranges = trim.sequence()
-    assert ranges == [0] * 4 + [1] * 2
+    assert ranges == [0] * 6 + [1] * 4
+    assert values[:trim.WARM_UP] == pytest.approx([0.499, -0.499])
+    assert values[trim.WARM_UP:] == pytest.approx([0.485, -0.485, 0.499, -0.499, 0.97, -0.97, 0.998, -0.998])
     assert all(a * b < 0 for a, b in zip(values, values[1:]))
-    assert max(abs(value) for value, used in zip(values, ranges) if used == 1) == pytest.approx(0.97)
 
 
 def test_reconstruction_of_known_conversions():

@@ -35,6 +35,7 @@ def record(vins, ranges, residue_error=None, flags=None, codes=None):
     for number, sample in enumerate(samples):
         vin[time >= sample - PERIOD + 12e-9] = vins[number]
     table["vinp"], table["vinn"] = 0.9 + vin / 2, 0.9 - vin / 2
+    table["resp"][:], table["resn"][:] = 0.9, 0.9
     for number, sample in enumerate(samples):
         window = (time >= sample) & (time < sample + PERIOD)
         used = ranges[number]
@@ -49,10 +50,18 @@ def record(vins, ranges, residue_error=None, flags=None, codes=None):
             table[name][later] = VDD * ((code >> bit) & 1)
         table["flag"][later] = VDD * flag
         residue = measure.GAIN[used] * vins[number] - (code - 3) * measure.VREF + residue_error[number]
-        held = (time > sample + 20e-9) & (time < sample + PERIOD + 20e-9)
-        table["heldp"][held] = 0.9 + residue / 2
-        table["heldn"][held] = 0.9 - residue / 2
+        amplified = (time > sample + 20e-9) & (time < sample + 26e-9)
+        table["resp"][amplified] = 0.9 + residue / 2
+        table["resn"][amplified] = 0.9 - residue / 2
     return table
+
+
+def move_output(table, start, stop, change):
+    """Add change to the differential output from start to stop after each fall of ph2e."""
+    for end in measure.crossings(table["time"], table["ph2e"], VDD / 2, "fall"):
+        span = (table["time"] >= end + start) & (table["time"] < end + stop)
+        table["resp"][span] += change / 2
+        table["resn"][span] -= change / 2
 
 
 def write(path, table, columns=None):
@@ -133,10 +142,25 @@ def test_residue_sign_is_kept():
     print("a residue with swapped sign")
     vins = ramp_values(6, 0.5)
     table = record(vins, [0] * 6)
-    table["heldp"], table["heldn"] = table["heldn"].copy(), table["heldp"].copy()
+    table["resp"], table["resn"] = table["resn"].copy(), table["resp"].copy()
     records = measure.conversions(table, VDD)
     nonzero = [record for record in records if abs(record.ideal_residue) > 0.1]
     assert nonzero and all(record.error == pytest.approx(-2 * record.ideal_residue, abs=1e-4) for record in nonzero)
+
+
+def test_residue_is_read_at_the_fall_of_ph2e():
+    print("outputs that jump by 0.4 V 0.3 ns after the fall of ph2e, and residues that settle 1 ns before it")
+    vins = ramp_values(6, 0.5)
+    table = record(vins, [0] * 6)
+    move_output(table, 0.3e-9, 1e-9, 0.4)
+    records = measure.conversions(table, VDD)
+    assert len(records) == 6
+    assert all(record.error == pytest.approx(0.0, abs=2e-5) for record in records)
+
+    table = record(vins, [0] * 6, residue_error=[0.03] * 6)
+    move_output(table, -1e-9, 1e-9, -0.03)
+    records = measure.conversions(table, VDD)
+    assert all(record.error == pytest.approx(0.0, abs=2e-5) for record in records)
 
 
 def test_crossing_edges_differ():

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from rimscale import model, modelbench
-from rimscale.measure import MeasureError
+from rimscale.measure import MeasureError, crossings
 from rimscale.model import ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -308,6 +308,31 @@ def test_static_fit_finds_offset_and_gain_error():
     assert gain == pytest.approx(0.004, rel=1e-6)
     with pytest.raises(MeasureError):
         modelbench.static_fit([0.44], [0.44])
+
+
+def step_table(residues, jump=0.0, lead=0.0):
+    """Step run record: the output holds each residue from lead before the fall of ph2e and moves by jump 0.3 ns after it."""
+    time = np.arange(0, 30e-9 + 50e-9 * len(residues), 0.1e-9)
+    table = {"time": time, "vin": np.zeros_like(time), "out": np.zeros_like(time),
+             "ph1e": np.where(np.mod(time - 5e-9, 50e-9) < 25e-9, VDD, 0.0),
+             "ph2e": np.where((np.mod(time - 30.8e-9, 50e-9) < 24e-9) & (time > 30e-9), VDD, 0.0)}
+    ends = crossings(time, table["ph2e"], VDD / 2, "fall")
+    for end, residue in zip(ends, residues):
+        table["out"][(time > end - 10e-9) & (time < end - lead - 0.1e-9)] = residue - 0.05
+        table["out"][(time >= end - lead - 0.1e-9) & (time < end + 0.3e-9)] = residue
+        table["out"][(time >= end + 0.3e-9) & (time < end + 2e-9)] = residue + jump
+    return table
+
+
+def test_step_residue_is_read_at_the_fall_of_ph2e():
+    print("outputs that jump by 0.4 V 0.3 ns after the fall of ph2e, and residues that settle 1 ns before it")
+    residues = [0.44, -0.3, 0.2]
+    found = modelbench.step_conversions(step_table(residues, jump=0.4), VDD, 3)
+    assert [record["residue"] for record in found] == pytest.approx(residues, abs=1e-9)
+    found = modelbench.step_conversions(step_table(residues, lead=1e-9), VDD, 3)
+    assert [record["residue"] for record in found] == pytest.approx(residues, abs=1e-9)
+    with pytest.raises(MeasureError):
+        modelbench.step_conversions(step_table(residues), VDD, 4)
 
 
 def flash_table(errors, gains):

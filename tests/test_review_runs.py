@@ -24,6 +24,7 @@ def trim_records(errors_1vpp, errors_2vpp, warm_up_error=0.02):
     """The trim sequence, two warm-up conversions with a large error, then the given signed errors."""
     values = list(zip(*trim.sequence()))
     errors = [warm_up_error, -warm_up_error] + list(errors_1vpp) + list(errors_2vpp)
+    assert len(errors) == len(values)
     return [conversion(vin, 6 if vin > 0 else 0, error, used, number)
             for number, ((vin, used), error) in enumerate(zip(values, errors))]
 
@@ -37,6 +38,7 @@ def tone_table(vin, used, codes, ones, delay, count):
     table["ph2e"] = np.where((np.mod(time - 30.8e-9, PERIOD) < 24e-9) & (time > FIRST), VDD, 0.0)
     table["vinp"], table["vinn"] = 0.9 + vin(time) / 2, 0.9 - vin(time) / 2
     table["range_q"][:] = VDD * used
+    table["resp"][:], table["resn"][:] = 0.9, 0.9
     for number in range(count):
         sample = FIRST + PERIOD * number
         window = (time >= sample) & (time < sample + PERIOD)
@@ -47,9 +49,9 @@ def tone_table(vin, used, codes, ones, delay, count):
             table[name][later] = VDD * ((codes[number] >> bit) & 1)
         table["flag"][later] = VDD * used
         residue = GAIN[used] * vin(sample + delay) - (codes[number] - 3) * VREF
-        held = (time > sample + 20e-9) & (time < sample + PERIOD + 20e-9)
-        table["heldp"][held] = 0.9 + residue / 2
-        table["heldn"][held] = 0.9 - residue / 2
+        amplified = (time > sample + 20e-9) & (time < sample + 26e-9)
+        table["resp"][amplified] = 0.9 + residue / 2
+        table["resn"][amplified] = 0.9 - residue / 2
     return table
 
 
@@ -69,8 +71,8 @@ def sine(amplitude, frequency):
 
 
 def test_offset_split_of_known_errors():
-    print("errors +3 mV and -1 mV in the 1 Vpp range, +1 mV and +5 mV in the 2 Vpp range")
-    parts, worst = mismatch.split(trim_records((0.003, -0.001), (0.001, 0.005)))
+    print("errors averaging +3 mV and -1 mV in the 1 Vpp range, +1 mV and +5 mV in the 2 Vpp range")
+    parts, worst = mismatch.split(trim_records((0.004, -0.001, 0.002, -0.001), (0.001, 0.005, 0.001, 0.005)))
     assert parts[0] == pytest.approx((0.001, 0.002), abs=1e-9)
     assert parts[1] == pytest.approx((0.003, -0.002), abs=1e-9)
     assert worst == pytest.approx(0.005, abs=1e-9)
@@ -83,8 +85,8 @@ def test_offset_split_of_known_errors():
 def test_offset_split_in_both_orders():
     print("the negative residue first, and the larger error on either sign")
     for first, second in ((0.004, -0.002), (-0.002, 0.004)):
-        records = trim_records((first, second), (0.0, 0.0))
-        records[2:4] = [records[3], records[2]]
+        records = trim_records((first, second, first, second), (0.0,) * 4)
+        records[2:6] = [records[3], records[2], records[5], records[4]]
         parts, worst = mismatch.split(records)
         plus, minus = (first, second)
         assert parts[0] == pytest.approx(((plus + minus) / 2, (plus - minus) / 2), abs=1e-9)
@@ -93,10 +95,10 @@ def test_offset_split_in_both_orders():
 
 def test_offset_split_skips_the_warm_up_and_needs_both_signs():
     print("a 20 mV warm-up error stays out; a range with residues of one sign fails")
-    parts, worst = mismatch.split(trim_records((0.001, 0.001), (0.001, 0.001)))
+    parts, worst = mismatch.split(trim_records((0.001,) * 4, (0.001,) * 4))
     assert worst == pytest.approx(0.001, abs=1e-9)
-    records = trim_records((0.001, 0.001), (0.001, 0.001))
-    del records[5]
+    records = trim_records((0.001,) * 4, (0.001,) * 4)
+    del records[9], records[7]
     with pytest.raises(MeasureError):
         mismatch.split(records)
 
@@ -154,6 +156,12 @@ def test_tone_outside_count_of_a_known_record():
     assert wrong == 1
 
 
+def test_tones_keep_their_own_amplitudes():
+    print("the 1 Vpp tone near Nyquist at 0.485 V, whatever the trim sequence's full scale")
+    amplitudes = {tone.range_used: tone.amplitude for tone in tones.TONES}
+    assert amplitudes == pytest.approx({0: 0.485, 1: 10 ** (-1 / 20)})
+
+
 def test_tone_margins_take_the_largest_in_both_orders():
     print("ideal residues of 0.30 V and -0.45 V, either way round")
     for pair in ((0.30, -0.45), (-0.45, 0.30)):
@@ -208,7 +216,7 @@ def test_mismatch_refuses_a_nominal_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     ran = []
-    monkeypatch.setattr(stage, "run", lambda *args, **kwargs: ran.append(args) or (trim_records((0, 0), (0, 0)), 1e-3))
+    monkeypatch.setattr(stage, "run", lambda *args, **kwargs: ran.append(args) or (trim_records((0,) * 4, (0,) * 4), 1e-3))
     assert mismatch.main([]) == 1 and not ran
     header.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.temp 27\n")
     assert mismatch.main([]) == 0 and len(ran) == 1
