@@ -63,7 +63,7 @@ rt6 undecided_s t6 100
 * stage, with the OTA inputs behind the injection sources
 xclock clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
 + ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen
-xbias ibias trim2 trim1 trim0 vbp vcp vcn vbn vcmi vdd 0 bias
+xbias ibias trim2 trim1 trim0 vbp vcp vfold vbn vcmi vdd 0 bias
 xbootpa vinp b1p b2p ph1 ph1b vdd 0 bootstrap
 xbootpb vinp b3p b4p ph1r1 ph1r1b vdd 0 bootstrap
 xbootna vinn b1n b2n ph1 ph1b vdd 0 bootstrap
@@ -71,7 +71,7 @@ xbootnb vinn b3n b4n ph1r1 ph1r1b vdd 0 bootstrap
 xcaps b1p b2p b3p b4p b1n b2n b3n b4n xp xn vresp vresn 0 mdac_caps
 xswitches t1 t2 t3 t4 t5 t6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b ph1r2 ph1r2b
 + b1p b2p b3p b4p b1n b2n b3n b4n xp xn vresp vresn vrefp vrefn vcm vcmi vdd 0 mdac_switches
-xota gp gn vresp vresn vcm vbp vcp vcn vbn ph1 ph1b ph2 ph2b vdd 0 ota
+xota gp gn vresp vresn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd 0 ota
 
 * next stage: bottom-plate sampling on ph2e, 0.5 pF per side
 xnextd1n ph2ed ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

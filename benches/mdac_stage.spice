@@ -1,8 +1,8 @@
 * Stage with the flash decisions from the bench
 xclock clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
 + ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen
-xbias ibias trim2 trim1 trim0 vbp vcp vcn vbn vcmi vdd 0 bias
-xmdac vinp vinn vrefp vrefn vcm vcmi vbp vcp vcn vbn t1 t2 t3 t4 t5 t6 qb1 qb2 qb3 qb4 qb5 qb6
+xbias ibias trim2 trim1 trim0 vbp vcp vfold vbn vcmi vdd 0 bias
+xmdac vinp vinn vrefp vrefn vcm vcmi vbp vcp vfold vbn t1 t2 t3 t4 t5 t6 qb1 qb2 qb3 qb4 qb5 qb6
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph1r1 ph1r1b ph1r2 ph1r2b vresp vresn vdd 0 mdac
 
 * latch output loads that the flash would add

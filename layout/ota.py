@@ -12,7 +12,7 @@ from layers import LAYERS, PINS  # noqa: E402
 
 # device sizes from the schematic: model, W and L in um, fingers
 # Every finger is a device of its own in the extracted netlist that each stage run simulates, so the
-# fingers are wide (10 to 25 um): 236 narrow ones made the OTA the largest share of every transient.
+# main devices have wide fingers (7 to 25 um): 236 narrow ones made the OTA the largest share of every transient.
 DEVICES = {
     "XM1": ("pfet_01v8_lvt", 300, 0.5, 24),
     "XM2": ("pfet_01v8_lvt", 300, 0.5, 24),
@@ -21,12 +21,12 @@ DEVICES = {
     "XM5": ("pfet_01v8", 106, 1, 8),
     "XM6": ("pfet_01v8", 75, 0.5, 8),
     "XM7": ("pfet_01v8", 75, 0.5, 8),
-    "XM8": ("nfet_01v8", 80, 2, 4),
-    "XM9": ("nfet_01v8", 80, 2, 4),
-    "XM10": ("nfet_01v8", 55.5, 3, 4),
-    "XM11": ("nfet_01v8", 55.5, 3, 4),
-    "XM12": ("nfet_01v8", 27.75, 1.5, 4),
-    "XM13": ("nfet_01v8", 27.75, 1.5, 4),
+    "XM8": ("nfet_01v8_lvt", 40, 0.5, 4),
+    "XM9": ("nfet_01v8_lvt", 40, 0.5, 4),
+    "XM10": ("nfet_01v8", 29.5, 1.5, 4),
+    "XM11": ("nfet_01v8", 29.5, 1.5, 4),
+    "XM12": ("nfet_01v8", 29.5, 1.5, 4),
+    "XM13": ("nfet_01v8", 29.5, 1.5, 4),
     "XM14": ("pfet_01v8_lvt", 1, 0.35, 1),
     "XM15": ("pfet_01v8_lvt", 1, 0.35, 1),
     "XM16": ("nfet_01v8_lvt", 1, 0.15, 1),
@@ -37,6 +37,18 @@ DEVICES = {
     "XM21": ("pfet_01v8_lvt", 1, 0.35, 1),
     "XM22": ("nfet_01v8_lvt", 1, 0.15, 1),
     "XM23": ("nfet_01v8_lvt", 1, 0.15, 1),
+    "XA1": ("pfet_01v8", 36, 1, 4),
+    "XA2": ("pfet_01v8", 24, 0.5, 4),
+    "XA3": ("pfet_01v8", 24, 0.5, 4),
+    "XA4": ("nfet_01v8", 2, 2, 2),
+    "XA5": ("nfet_01v8", 2, 2, 2),
+    "XK1": ("nfet_01v8", 6.5, 4, 2),
+    "XA6": ("pfet_01v8", 36, 1, 4),
+    "XA7": ("pfet_01v8", 24, 0.5, 4),
+    "XA8": ("pfet_01v8", 24, 0.5, 4),
+    "XA9": ("nfet_01v8", 2, 2, 2),
+    "XA10": ("nfet_01v8", 2, 2, 2),
+    "XK2": ("nfet_01v8", 6.5, 4, 2),
 }
 
 # MIM capacitors: W and L in um
@@ -56,8 +68,8 @@ NETS = {
     "XM5": ("topn", "vbp", "vdd"),
     "XM6": ("outp", "vcp", "topp"),
     "XM7": ("outn", "vcp", "topn"),
-    "XM8": ("outp", "vcn", "foldp"),
-    "XM9": ("outn", "vcn", "foldn"),
+    "XM8": ("outp", "gbp", "foldp"),
+    "XM9": ("outn", "gbn", "foldn"),
     "XM10": ("foldp", "vbn", "vss"),
     "XM11": ("foldn", "vbn", "vss"),
     "XM12": ("foldp", "cmfb", "vss"),
@@ -72,17 +84,34 @@ NETS = {
     "XM21": ("sharen", "ph2b", "outn"),
     "XM22": ("shareb_p", "ph2", "cmfb"),
     "XM23": ("shareb_n", "ph2", "cmfb"),
+    "XA1": ("atp", "vbp", "vdd"),
+    "XA2": ("gbp", "foldp", "atp"),
+    "XA3": ("adp", "vfold", "atp"),
+    "XA4": ("adp", "adp", "vss"),
+    "XA5": ("gbp", "adp", "vss"),
+    "XK1": ("vss", "gbp", "vss"),
+    "XA6": ("atn", "vbp", "vdd"),
+    "XA7": ("gbn", "foldn", "atn"),
+    "XA8": ("adn", "vfold", "atn"),
+    "XA9": ("adn", "adn", "vss"),
+    "XA10": ("gbn", "adn", "vss"),
+    "XK2": ("vss", "gbn", "vss"),
     "XC1": ("outp", "cmfb"),
     "XC2": ("outn", "cmfb"),
     "XC3": ("sharep", "shareb_p"),
     "XC4": ("sharen", "shareb_n"),
 }
 
-PORTS = "inp inn outp outn vcm vbp vcp vcn vbn ph1 ph1b ph2 ph2b vdd vss".split()
+PORTS = "inp inn outp outn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd vss".split()
 
 # vertical trunks outside the capacitor columns, from the centre outwards
 LEFT = ["foldp", "topp", "inn", "vdd", "tail", "vbp", "vcp", "ph1b", "ph2b"]
-RIGHT = ["foldn", "topn", "inp", "vss", "vbn", "vcn", "vcm", "ph1", "ph2"]
+RIGHT = ["foldn", "topn", "inp", "vss", "vbn", "vfold", "vcm", "ph1", "ph2"]
+
+# booster trunks between the sense and share capacitor columns
+# They end above the capacitors, whose bottom plates take this room on met3 further down.
+INNER_LEFT = ["gbp", "adp", "atp"]
+INNER_RIGHT = ["gbn", "adn", "atn"]
 
 # finger geometry (um)
 GRID = 0.005
@@ -178,6 +207,11 @@ def trunk_positions():
     positions["shareb_p"] = -centre + TRUNK_PITCH / 2
     positions["shareb_n"] = centre - TRUNK_PITCH / 2
     positions["sharen"] = centre + TRUNK_PITCH / 2
+    inner = snap(positions["outn"] + TRUNK_PITCH)
+    for index, (left, right) in enumerate(zip(INNER_LEFT, INNER_RIGHT)):
+        positions[left] = -inner - index * TRUNK_PITCH
+        positions[right] = inner + index * TRUNK_PITCH
+    assert positions[INNER_RIGHT[-1]] + TRUNK_PITCH <= positions["shareb_n"]
     first = snap(max(centre + share / 2 + PLATE, positions["sharen"]) + TRUNK_PITCH)
     for index, (left, right) in enumerate(zip(LEFT, RIGHT)):
         positions[left] = -first - index * TRUNK_PITCH
@@ -251,6 +285,12 @@ def switch_row(order):
         strips = [source, drain] if flip else [drain, source]
         islands.append((strips, [gate], finger_width(name)))
     return (*kind([name for name, _ in order]), islands)
+
+
+def twin_row(left, right):
+    """The P-side and N-side copies of a booster row side by side, as one row."""
+    assert left[:2] == right[:2]
+    return (*left[:2], left[2] + right[2])
 
 
 def split_rows(name, rail):
@@ -508,18 +548,26 @@ def main(path):
     ]
     y = draw_group(drawing, pair, "tail", True, y) - GROUP_GAP
 
-    # NMOS cascodes, folding sinks and CMFB switches over the substrate
+    # NMOS cascodes, folding sinks, booster mirrors and capacitors, CMFB switches over the substrate
     switches = [("XM22", True), ("XM16", True), ("XM18", False), ("XM20", True), ("XM17", False), ("XM23", False)]
     ground = [
         island_row(centroid(["XM8", "XM9"], units("XM8")), "vss"),
         *sink_rows(),
+        shared_row(["XA4", "XA5", "XA10", "XA9"], "vss"),
+        shared_row(["XK1", "XK2"], "vss"),
         switch_row(switches),
     ]
     y = draw_group(drawing, ground, "vss", False, y) - GROUP_GAP
 
-    # PMOS CMFB switches in a small well of their own
+    # booster pairs, booster tails and PMOS CMFB switches in one well on vdd
     switches = [("XM19", True), ("XM14", False), ("XM15", True), ("XM21", False)]
-    y = draw_group(drawing, [switch_row(switches)], "vdd", True, y)
+    well = [
+        twin_row(shared_row(centroid(["XA2", "XA3"], units("XA2")), "atp"),
+                 shared_row(centroid(["XA7", "XA8"], units("XA7")), "atn")),
+        shared_row(["XA1"] * units("XA1") + ["XA6"] * units("XA6"), "vdd"),
+        switch_row(switches),
+    ]
+    y = draw_group(drawing, well, "vdd", True, y)
 
     draw_capacitors(drawing, y)
     draw_trunks(drawing)

@@ -1,5 +1,5 @@
 * Bias
-.subckt bias ibias trim2 trim1 trim0 vbp vcp vcn vbn vcmi vdd vss
+.subckt bias ibias trim2 trim1 trim0 vbp vcp vfold vbn vcmi vdd vss
 
 * Take the bench current
 XM1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ eight 2 um units at 20 uA
@@ -18,15 +18,17 @@ XM9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps
 
 * Set the NMOS sink gate
 XM10 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ 20 uA
-XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=5.48 ad=1.589 as=1.589 pd=11.54 ps=11.54   $ 1/10.1 of one sink half, centers the output CM on vcm
+XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=2.95 ad=0.8555 as=0.8555 pd=6.48 ps=6.48   $ 1/10 of one sink half at the sinks' L, centres the output CM within 15 mV
 
-* Set the NMOS cascode gate
-XM12 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=9 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 10 uA
-XM13 vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ weak diode holds the sink drains 0.09 to 0.13 V above saturation
+* Set the folding-node level
+* A weak-inversion follower from vbn puts vfold 0.09 to 0.13 V above the sinks' saturation voltage,
+* which tracks their overdrive over trim code and corner.
+XM12 vdd vbn vfold vss sky130_fd_pr__nfet_01v8_lvt L=1 W=80 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ wide, about 0.1 V below threshold at 4 uA
+XM13 vfold vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 4 uA, a sink at the OTA's current density
 
 * Set the PMOS cascode gate
 XM14 vcp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=2.74 ad=0.7946 as=0.7946 pd=6.06 ps=6.06   $ 10 uA
-XM15 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78   $ weak diode gives the PMOS sources 0.21 V at ss_cold
+XM15 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78   $ weak diode gives the PMOS sources 0.23 V at ss_cold
 
 * Set the summing-node level
 XM16 vcmi vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ 20 uA keeps the source near 3 kohm for the reset

@@ -1,26 +1,44 @@
 * OTA
-.subckt ota inp inn outp outn vcm vbp vcp vcn vbn ph1 ph1b ph2 ph2b vdd vss
+.subckt ota inp inn outp outn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd vss
 
 * Steer the tail current
-XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=300 ad=87 as=87 pd=600.6 ps=600.6   $ 3.2 mS at 300 uA, L 0.5 keeps gds and 0.57 pF of gate on the summing node
-XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=300 ad=87 as=87 pd=600.6 ps=600.6   $ 3.2 mS at 300 uA, L 0.5 keeps gds and 0.57 pF of gate on the summing node
-XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=597 ad=173.1 as=173.1 pd=1195 ps=1195   $ 600 uA, 33 x the bias diode for a 2.5 ns loop with 1 pF units
+XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=300 ad=87 as=87 pd=600.58 ps=600.58   $ 3.2 mS at 300 uA, L 0.5 keeps gds and 0.57 pF of gate on the summing node
+XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=300 ad=87 as=87 pd=600.58 ps=600.58   $ 3.2 mS at 300 uA, L 0.5 keeps gds and 0.57 pF of gate on the summing node
+XM3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=597 ad=173.13 as=173.13 pd=1194.58 ps=1194.58   $ 600 uA, 33 x the bias diode for a 2.5 ns loop with 1 pF units
 
 * Source the cascode branches
-XM4 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.6 ps=212.6   $ 105 uA, about 0.19 V saturation (ff_hot) for the upper swing
-XM5 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.6 ps=212.6   $ 105 uA, about 0.19 V saturation (ff_hot) for the upper swing
-XM6 outp vcp topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.6 ps=150.6   $ L 0.5, gm/gds near 95 at ff_hot, keeps the outputs above 1.15 V
-XM7 outn vcp topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.6 ps=150.6   $ L 0.5, gm/gds near 95 at ff_hot, keeps the outputs above 1.15 V
+XM4 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.58 ps=212.58   $ 105 uA, about 0.19 V saturation (ff_hot) for the upper swing
+XM5 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=106 ad=30.74 as=30.74 pd=212.58 ps=212.58   $ 105 uA, about 0.19 V saturation (ff_hot) for the upper swing
+XM6 outp vcp topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ L 0.5, gm/gds near 95 at ff_hot, keeps the outputs above 1.15 V
+XM7 outn vcp topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=75 ad=21.75 as=21.75 pd=150.58 ps=150.58   $ L 0.5, gm/gds near 95 at ff_hot, keeps the outputs above 1.15 V
 
 * Cascode the folding nodes
-XM8 outp vcn foldp vss sky130_fd_pr__nfet_01v8 L=2 W=80 ad=23.2 as=23.2 pd=160.6 ps=160.6   $ gm/gds 137 for the gain, 0.49 V drain-source at ff_hot
-XM9 outn vcn foldn vss sky130_fd_pr__nfet_01v8 L=2 W=80 ad=23.2 as=23.2 pd=160.6 ps=160.6   $ gm/gds 137 for the gain, 0.49 V drain-source at ff_hot
+XM8 outp gbp foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ boosted, so short; lvt keeps its gate below the booster's 1.2 V reach at ss
+XM9 outn gbn foldn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ boosted, so short; lvt keeps its gate below the booster's 1.2 V reach at ss
 
 * Sink the folded current
-XM10 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=55.5 ad=16.09 as=16.09 pd=111.6 ps=111.6   $ 202 uA, 10.1 x the bias diode, gm/Id 5.4 (ff_hot) so the sinks add less noise than the pair
-XM11 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=3 W=55.5 ad=16.09 as=16.09 pd=111.6 ps=111.6   $ 202 uA, 10.1 x the bias diode, gm/Id 5.4 (ff_hot) so the sinks add less noise than the pair
-XM12 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=27.75 ad=8.047 as=8.047 pd=56.08 ps=56.08   $ CMFB half, same W/L as XM10 with a quarter of its gate for a faster common-mode loop
-XM13 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=27.75 ad=8.047 as=8.047 pd=56.08 ps=56.08   $ CMFB half, same W/L as XM10 with a quarter of its gate for a faster common-mode loop
+XM10 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ half of the 420 uA sink at code 4, 10 x the bias diode, gm/Id near 5 for noise
+XM11 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ half of the 420 uA sink at code 4, 10 x the bias diode, gm/Id near 5 for noise
+XM12 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ CMFB half, same L as the bias diode so the output CM tracks over corners
+XM13 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ CMFB half, same L as the bias diode so the output CM tracks over corners
+
+* Boost the P-side cascode gate
+* The booster holds foldp at vfold, which lifts the output resistance about 30 times over the whole
+* swing. Its regular-threshold input pair puts its tail high enough to drive the cascode gate.
+XA1 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58   $ 40 uA at code 4, sets the booster's noise
+XA2 gbp foldp atp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ weak inversion for gm, 70 fF on the folding node
+XA3 adp vfold atp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ matches XA2
+XA4 adp adp vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and narrow, low gm against the input pair's for noise
+XA5 gbp adp vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and narrow, low gm against the input pair's for noise
+XK1 vss gbp vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.5 ad=1.885 as=1.885 pd=13.58 ps=13.58   $ 0.2 pF, booster loop near 100 MHz with 68 degrees
+
+* Boost the N-side cascode gate
+XA6 atn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=36 ad=10.44 as=10.44 pd=72.58 ps=72.58   $ 40 uA at code 4, sets the booster's noise
+XA7 gbn foldn atn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ weak inversion for gm, 70 fF on the folding node
+XA8 adn vfold atn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ matches XA7
+XA9 adn adn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and narrow, low gm against the input pair's for noise
+XA10 gbn adn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long and narrow, low gm against the input pair's for noise
+XK2 vss gbn vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.5 ad=1.885 as=1.885 pd=13.58 ps=13.58   $ 0.2 pF, booster loop near 100 MHz with 68 degrees
 
 * Sense the output common mode
 XC1 outp cmfb sky130_fd_pr__cap_mim_m3_1 W=3 L=3   $ 20 fF, a quarter of the share cap
