@@ -60,7 +60,7 @@ rt4 undecided_s t4 100
 rt5 undecided_s t5 100
 rt6 undecided_s t6 100
 
-* stage, with the OTA inputs behind the injection sources
+* stage, with the OTA inputs and the CMFB sinks' gates behind the injection sources
 xclock clk range ph1 ph1b ph1e ph1eb ph2 ph2b ph2d ph2db ph2e strobe range_q range_qb
 + ph1r1 ph1r1b ph1r2 ph1r2b vdd 0 clockgen
 xbias ibias trim2 trim1 trim0 vbp vcp vfold vbn vcmi vdd 0 bias
@@ -71,9 +71,9 @@ xbootnb vinn b3n b4n ph1r1 ph1r1b vdd 0 bootstrap
 xcaps b1p b2p b3p b4p b1n b2n b3n b4n xp xn vresp vresn 0 mdac_caps
 xswitches t1 t2 t3 t4 t5 t6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b ph1r2 ph1r2b
 + b1p b2p b3p b4p b1n b2n b3n b4n xp xn vresp vresn vrefp vrefn vcm vcmi vdd 0 mdac_switches
-xota gp gn vresp vresn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd 0 ota
+xota gp gn vresp vresn vcm vbp vcp vfold vbn cmfb cmgate ph1 ph1b ph2 ph2b vdd 0 ota
 
-* next stage: bottom-plate sampling on ph2e, 0.5 pF per side
+* next stage: bottom-plate sampling on ph2e, 0.5 pF per side, plates held at 0.5 V as in the stage fixture
 xnextd1n ph2ed ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnextd1p ph2ed ph2e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnextd2n ph2el ph2ed 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,8 +86,9 @@ xnextnn vresn ph2el nextn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.
 xnextnp vresn ph2elb nextn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnextcp nextp plate_p sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
 xnextcn nextn plate_n sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-xnextsp plate_p ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnextsn plate_n ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vnext_cmi next_cmi 0 0.5
+xnextsp plate_p ph2e next_cmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnextsn plate_n ph2e next_cmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_resp vresp 0 50f
 cw_resn vresn 0 50f
 cw_ph2e ph2e 0 30f
@@ -115,7 +116,7 @@ vhold_x_follow hold_x_follow 0 0
 vhold_x_dm hold_x_dm 0 0
 vhold_x_gain hold_x_gain 0 0
 vhold_dm_ref hold_dm_ref 0 0
-rhold_cm xota.cmfb hold_cm_l 1e12
+rhold_cm cmfb hold_cm_l 1e12
 lhold_cm hold_cm_l hold_cm 1e6
 rhold_xp xp hold_xp_l 1e12
 lhold_xp hold_xp_l hold_xp 1e6
@@ -124,7 +125,7 @@ lhold_xn hold_xn_l hold_xn 1e6
 
 * load the held values before the first clock edge, so that one cycle settles the transient
 vpreset preset 0 dc 0 pwl(0 1 3n 1 3.1n 0)
-spreset_cm xota.cmfb hold_cm preset 0 preset_switch
+spreset_cm cmfb hold_cm preset 0 preset_switch
 spreset_xp xp hold_xp preset 0 preset_switch
 spreset_xn xn hold_xn preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -135,10 +136,9 @@ vinjn gn xp dc 0 ac 0
 iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0
 
-* CM injection at the CMFB node; 1 F on the folding nodes opens the CM loop
-iinjc 0 xota.cmfb dc 0 ac 0
-cdeadp xota.foldp 0 1e-18
-cdeadn xota.foldn 0 1e-18
+* CM injection between the switched-capacitor network and the CMFB sinks' gates, voltage and current
+vinjc cmgate cmfb dc 0 ac 0
+iinjc 0 cmgate dc 0 ac 0
 
 .control
 set failed = 0
@@ -154,7 +154,21 @@ destroy all
 
 * Figure names are printed in pieces by echo -n, because ngspice reads a variable set to 1vpp
 * as the number 1 and takes an underscore into a variable name.
-foreach r 1 2
+* sweep the ranges that the configuration names in its start-up (ac_ranges)
+if $?ac_ranges = 0
+  echo "Error: the configuration sets no ac_ranges"
+  set ac_ranges = ( )
+  set failed = 1
+end
+set ran1 = 0
+set ran2 = 0
+
+foreach r $ac_ranges
+  if $r = 1
+    set ran1 = 1
+  else
+    set ran2 = 1
+  end
   foreach code 0 1 2 3 4 5 6 7
     echo "running range $r code $code"
     let bit2 = floor($code / 4)
@@ -181,7 +195,7 @@ foreach r 1 2
     op
     let start_cm = (v(vresp) + v(vresn)) / 2
     set start_cm = "$&start_cm"
-    alter vhold_cm_set dc = v(xota.cmfb)
+    alter vhold_cm_set dc = v(cmfb)
     alter vhold_x_cm dc = v(vcmi)
     alter vhold_x_follow dc = 0
     alter vhold_x_dm dc = v(xp) - v(xn)
@@ -209,7 +223,7 @@ foreach r 1 2
     meas tran tran_cm find ocm at=55.2n > /dev/null
     meas tran tran_outp find v(vresp) at=55.2n > /dev/null
     meas tran tran_outn find v(vresn) at=55.2n > /dev/null
-    meas tran tran_cmfb find v(xota.cmfb) at=55.2n > /dev/null
+    meas tran tran_cmfb find v(cmfb) at=55.2n > /dev/null
     meas tran tran_xp find v(xp) at=55.2n > /dev/null
     meas tran tran_xn find v(xn) at=55.2n > /dev/null
     if tran_cm < 0 | tran_outp < 0 | tran_outn < 0 | tran_cmfb < 0 | tran_xp < 0 | tran_xn < 0
@@ -230,7 +244,7 @@ foreach r 1 2
     alter rhold_xp resistance = 1m
     alter rhold_xn resistance = 1m
     op
-    alter vhold_cm_set dc = v(xota.cmfb)
+    alter vhold_cm_set dc = v(cmfb)
     alter vhold_x_cm dc = (v(xp) + v(xn)) / 2
     alter vhold_x_dm dc = v(xp) - v(xn)
     alter vhold_cm_gain dc = 0
@@ -242,7 +256,7 @@ foreach r 1 2
     let cm_tran = {$tranplot}.tran_cm
     let cm_shift = abs(cm_op - cm_tran)
     let settle = abs(cm_tran - $start_cm) * 1000
-    let hold_shift = (v(xota.cmfb) - {$tranplot}.tran_cmfb) * 1e6
+    let hold_shift = (v(cmfb) - {$tranplot}.tran_cmfb) * 1e6
     echo -n cm_tran_$r
     echo "vpp_code{$code}_v = $&cm_tran"
     echo -n cm_op_$r
@@ -263,32 +277,29 @@ foreach r 1 2
     ac dec 20 1meg 10g
     set voltageplot = $curplot
 
-    * inject current into the closed CM loop in a run of its own
-    * An extracted OTA is not exactly symmetric, and the 1 A test current would leak into the
+    * inject voltage into the CM loop in a run of its own
+    * An extracted OTA is not exactly symmetric, and a common-mode test signal would leak into the
     * differential response of a shared run.
     alter vinjp acmag = 0
     alter vinjn acmag = 0
-    alter iinjc acmag = 1
+    alter vinjc acmag = 1
     ac dec 20 1meg 10g
-    set cmplot = $curplot
+    set cmvoltageplot = $curplot
 
     * inject current into the differential loop
-    alter iinjc acmag = 0
+    alter vinjc acmag = 0
     alter iinjp acmag = 0.5
     alter iinjn acmag = 0.5
     alter iinjn acphase = 180
     ac dec 20 1meg 10g
     set currentplot = $curplot
 
-    * open the CM loop at the folding nodes
+    * inject current into the CM loop
     alter iinjp acmag = 0
     alter iinjn acmag = 0
     alter iinjc acmag = 1
-    alter cdeadp capacitance = 1
-    alter cdeadn capacitance = 1
     ac dec 20 1meg 10g
-    alter cdeadp capacitance = 1e-18
-    alter cdeadn capacitance = 1e-18
+    set cmcurrentplot = $curplot
     alter iinjc acmag = 0
 
     * combine the injections by Middlebrook's rule
@@ -299,8 +310,11 @@ foreach r 1 2
     let tdm_db = db(tdm)
     let tdm_deg = 180 / pi * cph(tdm)
 
-    * take the CM return ratio from the CMFB node impedance, dead loop over closed loop
-    let tcm = v(xota.cmfb) / {$cmplot}.v(xota.cmfb) - 1
+    * combine the CM injections the same way, the loop broken at the CMFB sinks' gates
+    let tvc = -{$cmvoltageplot}.v(cmfb) / {$cmvoltageplot}.v(cmgate)
+    let iyc = {$cmcurrentplot}.i(vinjc)
+    let tic = iyc / (1 - iyc)
+    let tcm = (tvc * tic - 1) / (tvc + tic + 2)
     let tcm_db = db(tcm)
     let tcm_deg = 180 / pi * cph(tcm)
 
@@ -313,8 +327,12 @@ foreach r 1 2
     meas ac dm_ph find tdm_deg at=dm_fc > /dev/null
     meas ac cm_fc when tcm_db=0 fall=1 > /dev/null
     meas ac cm_ph find tcm_deg at=cm_fc > /dev/null
+    * take each margin modulo a turn, because the continuous phase of a response that is flat at low
+    * frequency can start a whole turn off
     let dm_pm = 180 + dm_ph
+    let dm_pm = dm_pm - 360 * floor((dm_pm + 180) / 360)
     let cm_pm = 180 + cm_ph
+    let cm_pm = cm_pm - 360 * floor((cm_pm + 180) / 360)
     if dm_fc < 0 | cm_fc < 0 | dm_ph < -900 | cm_ph < -900
       echo "Error: loop gain measure failed, range $r code $code"
       set failed = 1
@@ -347,8 +365,12 @@ end
 if $failed > 0
   echo "Error: a run failed, so the worst-code figures are left out"
 else
-  echo "pm_1vpp_deg = $worst1"
-  echo "pm_2vpp_deg = $worst2"
+  if $ran1 > 0
+    echo "pm_1vpp_deg = $worst1"
+  end
+  if $ran2 > 0
+    echo "pm_2vpp_deg = $worst2"
+  end
   echo "cm_pm_deg = $worstcm"
 end
 rusage time

@@ -14,4 +14,4 @@ cw_t5 t5 0 15f
 cw_t6 t6 0 15f
 
 * start the common-mode loop near its settled level to shorten warm-up
-.ic v(xmdac.xota.cmfb)=0.84
+.ic v(xmdac.cmfb)=0.84

@@ -64,7 +64,7 @@ xbootnb vinn b3n b4n ph1r1 ph1r1b vdd 0 bootstrap
 xcaps b1p b2p b3p b4p b1n b2n b3n b4n xp xn vresp vresn 0 mdac_caps
 xswitches t1 t2 t3 t4 t5 t6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b ph1r2 ph1r2b
 + b1p b2p b3p b4p b1n b2n b3n b4n xp xn vresp vresn vrefp vrefn vcm vcmi vdd 0 mdac_switches
-xota gp gn vresp vresn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd 0 ota
+xota gp gn vresp vresn vcm vbp vcp vfold vbn cmfb cmfb ph1 ph1b ph2 ph2b vdd 0 ota
 
 * next stage: bottom-plate sampling on ph2e, 0.5 pF per side
 xnextd1n ph2ed ph2e 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,7 +108,7 @@ vhold_x_follow hold_x_follow 0 0
 vhold_x_dm hold_x_dm 0 0
 vhold_x_gain hold_x_gain 0 0
 vhold_dm_ref hold_dm_ref 0 0
-rhold_cm xota.cmfb hold_cm_l 1e12
+rhold_cm cmfb hold_cm_l 1e12
 lhold_cm hold_cm_l hold_cm 1e6
 rhold_xp xp hold_xp_l 1e12
 lhold_xp hold_xp_l hold_xp 1e6
@@ -117,7 +117,7 @@ lhold_xn hold_xn_l hold_xn 1e6
 
 * load the held values before the first clock edge, so that two cycles settle the transient
 vpreset preset 0 dc 0 pwl(0 1 3n 1 3.1n 0)
-spreset_cm xota.cmfb hold_cm preset 0 preset_switch
+spreset_cm cmfb hold_cm preset 0 preset_switch
 spreset_xp xp hold_xp preset 0 preset_switch
 spreset_xn xn hold_xn preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
@@ -162,7 +162,7 @@ alter rhold_cm resistance = 1m
 alter rhold_xp resistance = 1m
 alter rhold_xn resistance = 1m
 op
-alter vhold_cm_set dc = v(xota.cmfb)
+alter vhold_cm_set dc = v(cmfb)
 alter vhold_x_cm dc = v(vcmi)
 alter vhold_x_follow dc = 0
 alter vhold_x_dm dc = v(xp) - v(xn)
@@ -189,7 +189,7 @@ let tran_xn = -1
 meas tran tran_cm find ocm at=105.2n > /dev/null
 meas tran tran_outp find v(vresp) at=105.2n > /dev/null
 meas tran tran_outn find v(vresn) at=105.2n > /dev/null
-meas tran tran_cmfb find v(xota.cmfb) at=105.2n > /dev/null
+meas tran tran_cmfb find v(cmfb) at=105.2n > /dev/null
 meas tran tran_xp find v(xp) at=105.2n > /dev/null
 meas tran tran_xn find v(xn) at=105.2n > /dev/null
 if tran_cm < 0 | tran_outp < 0 | tran_outn < 0 | tran_cmfb < 0 | tran_xp < 0 | tran_xn < 0
@@ -210,7 +210,7 @@ alter rhold_cm resistance = 1m
 alter rhold_xp resistance = 1m
 alter rhold_xn resistance = 1m
 op
-alter vhold_cm_set dc = v(xota.cmfb)
+alter vhold_cm_set dc = v(cmfb)
 alter vhold_x_cm dc = (v(xp) + v(xn)) / 2
 alter vhold_x_dm dc = v(xp) - v(xn)
 alter vhold_cm_gain dc = 0

@@ -22,7 +22,7 @@ vinn_source vinn_s 0 pwl(0 1.1425 90n 1.1425 490n 0.6575 540n 0.415 940n 1.385 9
 vrange_source range_s 0 pwl(0 0 468n 0 468.2n {vdd} 942n {vdd} 942.2n 0 1042n 0 1042.2n {vdd} 1168n {vdd} 1168.2n 0)
 
 * start the common-mode loop near its settled level to shorten warm-up
-.ic v(xdut.xmdac.xota.cmfb)=0.84
+.ic v(xdut.xmdac.cmfb)=0.84
 
 * KLU and a 1 ns step ceiling save 40% of the CPU time (the trim sequence moved by under 0.03 mV)
 .options klu

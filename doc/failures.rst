@@ -389,3 +389,17 @@ and a larger direct-iteration limit (itl1 of 300 and 1,000) gave no gain, so the
 crossed-corner configuration triples every time-out (patience = 3), and the sign-off corners keep their
 15 minutes. The crossed-corner run of 2026-12-21 then finished at ff_rc_high in 1,491 s of analysis on a
 busy machine, with 81.24 degrees and a common-mode margin of 87.77 degrees.
+
+Common-mode margin read high by the ac bench
+--------------------------------------------
+
+The ac bench took the common-mode return ratio from the CMFB node's impedance, with the loop killed by
+1 F on the folding nodes. That capacitor also removed the cascodes' and the differential loop's action,
+and the bench's next stage held its plates at VCM, where the plate switches hide much of the 0.5 pF
+behind their resistance. On the first drawn OTA at ss_cold the bench read 68.7 degrees, while a break
+at the CMFB sinks' gates by double injection, with the plates at 0.5 V as in the stage fixture, gave
+59.0 and 58.4 degrees at codes 6 and 7 (a copy of the ac deck with the sinks' gates on a node of their
+own, array and OTA extracted). On the redrawn OTA the old method also read -273.3 degrees at one code
+at tt, a continuous phase that started a whole turn off. The CMFB sinks now take their gate from a
+port of their own (cmgate), which the MDAC ties to cmfb, the ac bench breaks the loop there by double
+injection with the fixture's next stage, and each margin is taken modulo a turn.

@@ -72,8 +72,8 @@ NETS = {
     "XM9": ("outn", "gbn", "foldn"),
     "XM10": ("foldp", "vbn", "vss"),
     "XM11": ("foldn", "vbn", "vss"),
-    "XM12": ("foldp", "cmfb", "vss"),
-    "XM13": ("foldn", "cmfb", "vss"),
+    "XM12": ("foldp", "cmgate", "vss"),
+    "XM13": ("foldn", "cmgate", "vss"),
     "XM14": ("sharep", "ph1b", "vcm"),
     "XM15": ("sharen", "ph1b", "vcm"),
     "XM16": ("shareb_p", "ph1", "vbn"),
@@ -102,7 +102,7 @@ NETS = {
     "XC4": ("sharen", "shareb_n"),
 }
 
-PORTS = "inp inn outp outn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd vss".split()
+PORTS = "inp inn outp outn vcm vbp vcp vfold vbn cmfb cmgate ph1 ph1b ph2 ph2b vdd vss".split()
 
 # vertical trunks outside the capacitor columns, from the centre outwards
 LEFT = ["foldp", "topp", "inn", "vdd", "tail", "vbp", "vcp", "ph1b", "ph2b"]
@@ -200,6 +200,7 @@ def trunk_positions():
     side = CAPACITORS["XC1"][0]
     positions["outp"] = -snap(CAP_GAP / 2 + side / 2)
     positions["cmfb"] = 0.0
+    positions["cmgate"] = snap(TRUNK_PITCH * 0.875)
     positions["outn"] = -positions["outp"]
     share = CAPACITORS["XC3"][0]
     centre = snap(CAP_GAP / 2 + side + 2 * PLATE + PLATE_GAP + share / 2)

@@ -103,6 +103,8 @@ def amplify_deck(header_text, netlist, vdd, size):
     width, length = size
     probes = [
         "* summing-node capacitance: current into each summing node, OTA dead, outputs shorted",
+        "cdeadp xota.foldp 0 1e-18",
+        "cdeadn xota.foldn 0 1e-18",
         "icp 0 xp dc 0 ac 0",
         "icn 0 xn dc 0 ac 0",
         "cshort vresp vresn 1e-18",
@@ -128,7 +130,7 @@ def amplify_deck(header_text, netlist, vdd, size):
         "op",
         "",
         "* hold that state for .op and .ac",
-        "alter vhold_cm_set dc = v(xota.cmfb)", "alter vhold_x_cm dc = v(vcmi)", "alter vhold_x_follow dc = 0",
+        "alter vhold_cm_set dc = v(cmfb)", "alter vhold_x_cm dc = v(vcmi)", "alter vhold_x_follow dc = 0",
         "alter vhold_x_dm dc = v(xp) - v(xn)", "alter vhold_cm_gain dc = 0", "alter vhold_x_gain dc = 0",
         "op",
         "let output_cm_v = (v(vresp) + v(vresn)) / 2",

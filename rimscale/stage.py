@@ -11,7 +11,7 @@ from .ramp import COLUMNS
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/rimscale.spice", "spice/mdac.spice", "spice/flash.spice"]
 STAGE = ["xdut vdd 0 vinp vinn vrefp vrefn vcm ibias trim2 trim1 trim0 range clk vresp vresn",
-         "+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale", ".ic v(xdut.xmdac.xota.cmfb)=0.84"]
+         "+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale", ".ic v(xdut.xmdac.cmfb)=0.84"]
 THRESHOLDS = {0: (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125),
               1: (-0.625, -0.375, -0.125, 0.125, 0.375, 0.625)}
 DECISION_DELAY = 2.0e-9

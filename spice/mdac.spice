@@ -16,7 +16,7 @@ xswitches q1 q2 q3 q4 q5 q6 qb1 qb2 qb3 qb4 qb5 qb6 ph1 ph1b ph1e ph1eb ph2 ph2b
 + b1p b2p b3p b4p b1n b2n b3n b4n xp xn outp outn vrefp vrefn vcm vcmi vdd vss mdac_switches
 
 * amplifier, inverting from xp to outp
-xota xn xp outp outn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd vss ota
+xota xn xp outp outn vcm vbp vcp vfold vbn cmfb cmfb ph1 ph1b ph2 ph2b vdd vss ota
 
 * estimate the output routes to Cf and the next stage
 cw_outp outp vss 20f

@@ -1,5 +1,5 @@
 * OTA
-.subckt ota inp inn outp outn vcm vbp vcp vfold vbn ph1 ph1b ph2 ph2b vdd vss
+.subckt ota inp inn outp outn vcm vbp vcp vfold vbn cmfb cmgate ph1 ph1b ph2 ph2b vdd vss
 
 * Steer the tail current
 XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=300 ad=87 as=87 pd=600.58 ps=600.58   $ 3.2 mS at 300 uA, L 0.5 keeps gds and 0.57 pF of gate on the summing node
@@ -17,10 +17,12 @@ XM8 outp gbp foldp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 ad=11.6 as=11.6 pd
 XM9 outn gbn foldn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ boosted, so short; lvt keeps its gate below the booster's 1.2 V reach at ss
 
 * Sink the folded current
+* The CMFB halves take their gate from a port of its own, cmgate, which the MDAC ties to cmfb, so that a
+* testbench can break the common-mode loop there.
 XM10 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ half of the 420 uA sink at code 4, 10 x the bias diode, gm/Id near 5 for noise
 XM11 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ half of the 420 uA sink at code 4, 10 x the bias diode, gm/Id near 5 for noise
-XM12 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ CMFB half, same L as the bias diode so the output CM tracks over corners
-XM13 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ CMFB half, same L as the bias diode so the output CM tracks over corners
+XM12 foldp cmgate vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ CMFB half, same L as the bias diode so the output CM tracks over corners
+XM13 foldn cmgate vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29.5 ad=8.555 as=8.555 pd=59.58 ps=59.58   $ CMFB half, same L as the bias diode so the output CM tracks over corners
 
 * Boost the P-side cascode gate
 * The booster holds foldp at vfold, which lifts the output resistance about 30 times over the whole
