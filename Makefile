@@ -49,6 +49,7 @@ review-switches: cosim layout
 
 review-clock: layout
 	signoff sim $(CONFIG) clock --corner ss_cold,tt,ff_hot
+	signoff sim $(CONFIG) clock --corner ff_hot --at temp=-40
 
 review-alternating: cosim layout
 	signoff sim $(CONFIG) alternating --corner ss_cold

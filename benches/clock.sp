@@ -38,6 +38,7 @@ meas tran t_ph2_rise when v(ph2)=0.9 rise=1 td=80n
 meas tran t_ph2d_rise when v(ph2d)=0.9 rise=1 td=80n
 
 * edges at the end of that conversion near 110 ns
+meas tran t_clk_rise when v(clk)=0.9 rise=1 td=105n
 meas tran t_ph2e_fall when v(ph2e)=0.9 fall=1 td=105n
 meas tran t_strobe_fall when v(strobe)=0.9 fall=1 td=105n
 meas tran t_ph2_fall when v(ph2)=0.9 fall=1 td=105n
@@ -55,6 +56,8 @@ let strobe_after_ph2e_ns = (t_strobe_fall - t_ph2e_fall) * 1e9
 let ph2d_after_strobe_ns = (t_ph2d_fall - t_strobe_fall) * 1e9
 let nonoverlap_21_ns = (t_ph1e_rise - t_ph2_fall) * 1e9
 let ph1_after_ph2d_ns = (t_ph1_rise - t_ph2d_fall) * 1e9
+let strobe_after_clk_ns = (t_strobe_fall - t_clk_rise) * 1e9
 print strobe_ns ph1_fall_ns ph2_rise_ns ph2d_rise_ns nonoverlap_12_ns strobe_after_ph2e_ns ph2d_after_strobe_ns nonoverlap_21_ns ph1_after_ph2d_ns
+print strobe_after_clk_ns
 .endc
 .end
