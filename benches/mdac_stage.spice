@@ -13,5 +13,12 @@ cw_t4 t4 0 15f
 cw_t5 t5 0 15f
 cw_t6 t6 0 15f
 
-* start the common-mode loop near its settled level to shorten warm-up
-.ic v(xmdac.cmfb)=0.84
+* start in the common-mode loop's switched-capacitor steady state, with the summing nodes at vcmi
+* The output common mode has no DC path but this loop, so any other start rails it in .op, and the
+* loop then takes several conversions to recover. The holds open after 3 ns.
+vpreset preset 0 pwl(0 1 3n 1 3.1n 0)
+bpreset_cm preset_cm 0 v = v(vbn) + (v(vresp) + v(vresn)) / 2 - v(vcm)
+spreset_cm xmdac.cmfb preset_cm preset 0 preset_switch
+spreset_xp xmdac.xp vcmi preset 0 preset_switch
+spreset_xn xmdac.xn vcmi preset 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12

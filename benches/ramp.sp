@@ -21,8 +21,15 @@ vinn_source vinn_s 0 pwl(0 1.1425 90n 1.1425 490n 0.6575 540n 0.415 940n 1.385 9
 * range: to 2 Vpp inside ph1, back inside ph2, to 2 Vpp inside ph2, back inside ph1
 vrange_source range_s 0 pwl(0 0 468n 0 468.2n {vdd} 942n {vdd} 942.2n 0 1042n 0 1042.2n {vdd} 1168n {vdd} 1168.2n 0)
 
-* start the common-mode loop near its settled level to shorten warm-up
-.ic v(xdut.xmdac.cmfb)=0.84
+* start in the common-mode loop's switched-capacitor steady state, with the summing nodes at vcmi
+* The output common mode has no DC path but this loop, so any other start rails it in .op, and the
+* loop then takes several conversions to recover. The holds open after 3 ns.
+vpreset preset 0 pwl(0 1 3n 1 3.1n 0)
+bpreset_cm preset_cm 0 v = v(xdut.vbn) + (v(vresp) + v(vresn)) / 2 - v(vcm)
+spreset_cm xdut.xmdac.cmfb preset_cm preset 0 preset_switch
+spreset_xp xdut.xmdac.xp xdut.vcmi preset 0 preset_switch
+spreset_xn xdut.xmdac.xn xdut.vcmi preset 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * KLU and a 1 ns step ceiling save 40% of the CPU time (the trim sequence moved by under 0.03 mV)
 .options klu

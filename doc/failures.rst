@@ -390,6 +390,52 @@ crossed-corner configuration triples every time-out (patience = 3), and the sign
 15 minutes. The crossed-corner run of 2026-12-21 then finished at ff_rc_high in 1,491 s of analysis on a
 busy machine, with 81.24 degrees and a common-mode margin of 87.77 degrees.
 
+Residue read after the next stage had sampled
+---------------------------------------------
+
+Every residue figure read the next stage's capacitor 0.5 ns after the fall of PH2E. By then its plate
+switch had opened and the floating plate followed the MDAC output as the DAC was released, and the
+plate's own capacitance, about 0.5% of the 0.5 pF, added about 0.5% of gain to the read. That cancelled
+most of the stage's own gain error, so the rows met 4 mV with 3.52 mV. The trim sequence also stopped at
++-0.485 V and +-0.97 V, short of full scale, and the fixture's 1 Mohm from the supply across the IBIAS
+source pushed about 1 uA more than 20 uA. Read as VRESP - VRESN at the fall of PH2E, with
++-0.499 V and +-0.998 V beside the trim inputs and exactly 20 uA, the residue at ss_cold and 85 C came
+to 4.13 mV (1 Vpp) and 4.02 mV (2 Vpp) after trim at code 3 (``signoff sim signoff/rimscale.toml trim``,
+array and first drawn OTA extracted). The cause was the OTA, whose DC gain was near 58 dB over the swing
+at ss, 85 C, a static gain error near 0.75%, with its output common mode 31 to 63 mV above VCM.
+
+OTA gain over the residue swing
+-------------------------------
+
+The OTA now boosts its NMOS cascodes, which keeps its DC gain above 74 dB over +-0.5 V at every corner
+and trim code (schematic, the OTA and its bias held at DC with the CMFB's steady state). The way there,
+with ``signoff sim`` on the schematic at each step:
+
+- Five-transistor boosters at 10 uA with every folding sink 3 um long gave over 80 dB at the operating
+  point, but the common-mode halves of the sinks then put about 2 pF on the CMFB node. The common-mode
+  crossover fell to 9 to 13 MHz at ss_cold, the outputs started the trim run near 0.2 V from the
+  control node's initial 0.84 V, and the first judged conversion at code 2 was 19.8 mV off.
+- Sense and share capacitors of 43 and 170 fF sped the loop, but the output common mode still wandered
+  between 0.22 and 1.07 V over the first five conversions, and at 85 C the residue still crept at the
+  fall of PH2E (3.16 mV after trim at ss_cold). The noise estimate was 287 uV at ff_hot: the boosters'
+  input pairs at 5 uA and their short mirrors gave up to 153 uV each at the output.
+- Boosters at 20 uA a side, with wide input pairs in weak inversion and long, narrow mirrors, brought
+  the noise to 237 uV (schematic), but their own loop (booster, cascode, folding node) had only 44 to
+  57 degrees. A 0.2 pF MOS capacitor on each cascode gate gives 67 to 70 degrees near 80 to 160 MHz.
+- Common-mode halves 1.5 um long beside 3 um fixed sinks left the output common mode spread over 46 mV
+  across corners and codes, with a bias diode made of both lengths (DC operating points of the OTA and
+  its bias). A diode held at the folding-node voltage gave 43 mV, and a replica of the tail and
+  branch currents 42 mV, 40 to 90 mV below VCM, from the width ratio of its narrow devices. With every
+  sink and the diode 1.5 um long the spread is 24 mV, and the ac bench's clocked operating points lie
+  between 0.882 and 0.910 V.
+- The guard-band run's first judged conversions were up to 51 mV off at codes 0 and 1 (tt, code 0).
+  The output common mode has no DC path but the switched-capacitor loop, so the benches' .op railed it
+  from any fixed start of the CMFB node (0.84 V until then), and the summing nodes started wherever
+  .op left them. Holding the CMFB node at vbn still left the outputs near 0.2 V at ss, -40 C, 1.7 V,
+  where the sinks then draw a little more than the sources give, and code 2 read 8.5 mV there. The
+  benches now hold the CMFB node at the loop's steady state, vbn plus the output common mode less VCM,
+  and the summing nodes at vcmi for the first 3 ns, and the first conversion lands within 0.5 mV.
+
 Common-mode margin read high by the ac bench
 --------------------------------------------
 

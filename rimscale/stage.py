@@ -11,7 +11,13 @@ from .ramp import COLUMNS
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/rimscale.spice", "spice/mdac.spice", "spice/flash.spice"]
 STAGE = ["xdut vdd 0 vinp vinn vrefp vrefn vcm ibias trim2 trim1 trim0 range clk vresp vresn",
-         "+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale", ".ic v(xdut.xmdac.cmfb)=0.84"]
+         "+ t6 t5 t4 t3 t2 t1 range_q ph2e rimscale",
+         "vpreset preset 0 pwl(0 1 3n 1 3.1n 0)",
+         "bpreset_cm preset_cm 0 v = v(xdut.vbn) + (v(vresp) + v(vresn)) / 2 - v(vcm)",
+         "spreset_cm xdut.xmdac.cmfb preset_cm preset 0 preset_switch",
+         "spreset_xp xdut.xmdac.xp xdut.vcmi preset 0 preset_switch",
+         "spreset_xn xdut.xmdac.xn xdut.vcmi preset 0 preset_switch",
+         ".model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
 THRESHOLDS = {0: (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125),
               1: (-0.625, -0.375, -0.125, 0.125, 0.375, 0.625)}
 DECISION_DELAY = 2.0e-9

@@ -8,16 +8,15 @@ from .measure import RANGE_NAME
 
 LIMIT_MV = 4.0
 # Largest drift of the worst residue error from 27 C, 1.8 V to the ends of the supply and temperature
-# ranges, for trim codes 0 to 7, over the tt, ss_cold and ff_hot processes (make review-guardband of
-# 2026-12-21, drawn capacitor array and OTA extracted). A tester cannot tell a part's process, so one
-# table serves every part. The bands of codes 6 and 7 are large because on an ss part at -40 C and
-# 1.7 V the run has not settled from its starting point within the two warm-up conversions; the search
-# never reaches those codes.
-GUARD_BAND_MV = (7.43, 4.19, 2.62, 1.91, 0.88, 0.84, 3.90, 21.71)
+# ranges, for trim codes 0 to 7, over the tt, ss_cold and ff_hot processes, rounded up (make
+# review-guardband of 2026-12-21, drawn capacitor array and OTA extracted). A tester cannot tell a part's
+# process, so one table serves every part. The bands of codes 0 and 1 exceed the limit, because those codes
+# settle too slowly at ss and -40 C, so the search never takes them.
+GUARD_BAND_MV = (63.38, 4.57, 2.08, 1.54, 0.93, 0.65, 0.41, 0.37)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
 MID_CODE = 4
-# the code that every corner took in the sign-off runs of 2026-12-21
+# the code that the search takes on the tt, ss_cold and ff_hot processes with this table
 FIRST_GUESS = 2
 TRIM_INPUT = {0: 0.485, 1: 0.97}
 FULL_SCALE = {0: 0.499, 1: 0.998}

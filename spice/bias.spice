@@ -18,7 +18,7 @@ XM9 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps
 
 * Set the NMOS sink gate
 XM10 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=18 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ 20 uA
-XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=2.95 ad=0.8555 as=0.8555 pd=6.48 ps=6.48   $ 1/10 of one sink half at the sinks' L, centres the output CM within 15 mV
+XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=2.85 ad=0.8265 as=0.8265 pd=6.28 ps=6.28   $ about a tenth of one sink half at the sinks' L, sized to centre the output CM on vcm
 
 * Set the folding-node level
 * A weak-inversion follower from vbn puts vfold 0.09 to 0.13 V above the sinks' saturation voltage,
