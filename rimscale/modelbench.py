@@ -264,6 +264,10 @@ def step_conversions(table, vdd, count):
     return found
 
 
+class ClippedStep(MeasureError):
+    """A step that reaches its final value without an exponential tail, as at an output limit."""
+
+
 def fit_step(record):
     """Time constant, slew rate and the intercept of the exponential tail of one closed-loop step.
 
@@ -282,7 +286,7 @@ def fit_step(record):
     tail = np.arange(above[-1] + 1, time.size)
     tail = tail[(error[tail] >= TAIL_FLOOR) & (time[tail] < time[-1] - 1e-9)]
     if tail.size < 5 or np.any(error[tail] <= 0):
-        raise MeasureError(f"the step's tail holds {tail.size} usable points")
+        raise ClippedStep(f"the step's tail holds {tail.size} usable points")
     slope, intercept = np.polyfit(time[tail], np.log(error[tail]), 1)
     if slope >= 0:
         raise MeasureError("the step's error does not decay")
@@ -298,6 +302,26 @@ def settle_delay(size, intercept, tau, slew):
     if size <= linear:
         return tau * math.log(intercept / size)
     return tau * math.log(intercept / linear) - (size - linear) / slew
+
+
+def tail_fits(records):
+    """Fits of the steps that have an exponential tail, and how many were left out as clipped.
+
+    Each range must keep one fitted step at least.
+    """
+    fits, clipped, fitted_ranges = [], 0, set()
+    for record in records:
+        try:
+            fits.append(fit_step(record))
+        except ClippedStep:
+            clipped += 1
+            continue
+        fitted_ranges.add(record["range"])
+    missing = {record["range"] for record in records} - fitted_ranges
+    if missing:
+        names = ", ".join(RANGE_NAME[used] for used in sorted(missing))
+        raise MeasureError(f"no step of the {names} range has an exponential tail")
+    return fits, clipped
 
 
 def settling(fits):
@@ -330,8 +354,10 @@ def step_run(folder, header_text, netlist, vdd):
         record["range"] = used
     window = float(np.mean([record["end"] - record["sample"] for record in records[:trim.WARM_UP]]))
     slow = records[trim.WARM_UP:]
-    tau, slew, delay = settling([fit_step(record) for record in slow])
-    return slow, {"window_ns": window * 1e9, "tau_ns": tau * 1e9, "slew_v_per_ns": slew * 1e-9, "settle_delay_ns": delay * 1e9}
+    fits, clipped = tail_fits(slow)
+    tau, slew, delay = settling(fits)
+    return slow, {"window_ns": window * 1e9, "tau_ns": tau * 1e9, "slew_v_per_ns": slew * 1e-9, "settle_delay_ns": delay * 1e9,
+                  "clipped_steps": clipped}
 
 
 # Flash thresholds

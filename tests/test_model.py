@@ -300,6 +300,32 @@ def test_step_fit_fails_on_a_flat_or_short_record():
         modelbench.fit_step({"time": record["time"][:150], "out": record["out"][:150]})
 
 
+def clipped_record(final):
+    """A step that slews straight onto its final value, as at an output limit, with no tail."""
+    time = np.arange(0, 40e-9, 0.1e-9)
+    out = np.clip(final * (time - 2e-9) / 3e-9, min(0.0, final), max(0.0, final))
+    return {"time": time, "out": out}
+
+
+def test_clipped_steps_are_left_out_of_the_settling_fit():
+    print("two ranges, one clipped step of each sign among fitted ones")
+    records = [dict(step_record(0.44, 2.5e-9, 2e-9), range=0), dict(clipped_record(0.9), range=0),
+               dict(step_record(-0.44, 2.5e-9, 2e-9), range=1), dict(clipped_record(-0.9), range=1)]
+    fits, clipped = modelbench.tail_fits(records)
+    assert clipped == 2
+    assert [fit["final"] for fit in fits] == pytest.approx([0.44, -0.44], abs=1e-4)
+    tau, _, _ = modelbench.settling(fits)
+    assert tau == pytest.approx(2.5e-9, rel=1e-3)
+
+
+def test_settling_fit_fails_when_a_range_has_only_clipped_steps():
+    print("the 2 Vpp range clipped in both steps")
+    records = [dict(step_record(0.44, 2.5e-9, 2e-9), range=0),
+               dict(clipped_record(0.9), range=1), dict(clipped_record(-0.9), range=1)]
+    with pytest.raises(MeasureError, match="2vpp"):
+        modelbench.tail_fits(records)
+
+
 def test_static_fit_finds_offset_and_gain_error():
     settled = [0.44, -0.44]
     held = [0.44 * 1.004 + 1e-4, -0.44 * 1.004 + 1e-4]
