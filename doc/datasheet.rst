@@ -52,7 +52,8 @@ Ports
      - residue for the next stage, valid at the fall of PH2E
    * - T[6:1]
      - output
-     - flash thermometer code, valid from about 2 ns after the sampling instant until the next ph1
+     - flash thermometer code, valid from about 2 ns after the sampling instant until the latches reset,
+       0.50 ns after the rise of CLK at ff, 1.9 V, -40 C (0.64 ns at tt)
    * - RANGE_Q
      - output
      - the registered range
@@ -65,8 +66,11 @@ Ports
        rise of CLK that ends the amplify phase
 
 The encoder (rtl/encoder.sv) is synthesisable logic that you place in the digital part of the chip, clocked
-by CLK, with an active-low asynchronous reset (rst_n). After reset CODE and RANGE_FLAG are 0, and the first
-conversion's RANGE_FLAG reads 0 whatever the range, because the flag is one conversion behind RANGE_Q.
+by CLK, with an active-low asynchronous reset (rst_n). Its clock must reach it within 0.50 ns of the rise of
+CLK at the stage's pin, because T[6:1] return to zero when the latches reset. flow/constraint.sdc gives the T
+inputs that time as their minimum input delay, so the flow's hold check covers it. After reset CODE and
+RANGE_FLAG are 0, and the first conversion's RANGE_FLAG reads 0 whatever the range, because the flag is one
+conversion behind RANGE_Q.
 
 Operation
 ---------
@@ -77,7 +81,9 @@ Each generator takes the input through its own RC (510 ohm and 0.3 pF), which de
 as the MDAC's switches and summing node delay the MDAC sample, so both sample nearly the same input.
 The fall of ph1e, about 0.3 ns after the fall of CLK, fires the six latches, and a copy of ph1e four
 inverter stages later opens the summing-node reset, which fixes the MDAC sample at about the same instant.
-The bootstraps open once the latches have decided, and ph2 closes the feedback loop. Each capacitor's DAC
+The bootstraps open once the latches have decided, and ph2 closes the feedback loop around the residue
+amplifier, a folded-cascode OTA whose NMOS cascodes are gain-boosted, so that its gain holds over the
+whole ±0.5 V residue swing, with switched-capacitor common-mode feedback. Each capacitor's DAC
 switch closes as soon as both of its latches have decided. The next stage samples the residue on the fall
 of PH2E, after which the latch outputs and the DAC switches are released.
 
@@ -137,9 +143,9 @@ of ph2, and RANGE_FLAG tells the range that each conversion used.
 Bias trim
 ---------
 
-The OTA's currents follow TRIM[2:0]. Trim each part at 27 C and 1.8 V: convert the largest residues of
-alternating sign in both ranges (inputs of +0.485 and -0.485 V in the 1 Vpp range, +0.97 and -0.97 V in
-the 2 Vpp range, each residue measured directly after one of the other sign) at increasing codes, and keep
+The OTA's currents follow TRIM[2:0]. Trim each part at 27 C and 1.8 V: convert residues of alternating
+sign in both ranges (inputs of ±0.485 V and ±0.499 V in the 1 Vpp range, ±0.97 V and ±0.998 V in the
+2 Vpp range, each residue measured directly after one of the other sign) at increasing codes, and keep
 the lowest code whose worst residue error is at most 4 mV less that code's guard band. The guard band
 covers the drift of the residue error to 1.7 to 1.9 V and -40 to 85 C. A tester cannot tell a part's
 process, so one table serves every part: the largest drift of each code over the tt, ss and ff processes.
@@ -158,31 +164,37 @@ process, so one table serves every part: the largest drift of each code over the
      - 6
      - 7
    * - Guard band (mV)
-     - 7.43
-     - 4.19
-     - 2.62
-     - 1.91
-     - 0.88
-     - 0.84
-     - 3.90
-     - 21.71
+     - 63.38
+     - 4.57
+     - 2.08
+     - 1.54
+     - 0.93
+     - 0.65
+     - 0.41
+     - 0.37
 
-The table comes from the guard-band run of 2026-12-21 (``make review-guardband``, every code at 27 C,
-1.8 V and at the four ends of supply and temperature, on the tt, ss and ff processes, drawn array and OTA
-extracted) and is kept in rimscale/trim.py. With it the trim picks code 2 on every process. The bands of
-codes 6 and 7 are large because an ss part at -40 C and 1.7 V had not settled from the start of that run
-within its two warm-up conversions, so they overstate the drift; the trim does not reach those codes.
+The table comes from the guard-band run of 2026-12-21 on the redrawn OTA (``make review-guardband``, every
+code at 27 C, 1.8 V and at the four ends of supply and temperature, on the tt, ss and ff processes, drawn
+array and OTA extracted), rounded up, and is kept in rimscale/trim.py. With it the trim picks code 2 on
+every process. Codes 0 and 1 settle too slowly at ss and -40 C, so their bands exceed the limit and the
+trim never takes them.
 
 Performance
 -----------
+
+Every residue figure is VRESP - VRESN at the fall of PH2E through half the supply, where the next stage
+takes its sample. The figures hold for the bench's next stage: a bottom-plate sampler of 0.5 pF a side on
+cap_mim_m3_1, its plates held at 0.5 V, sampling on the fall of PH2E, with 50 fF of wire a side. A heavier
+next stage slows the settling of the residue, and one of 1 pF a side fails the 4 mV residue limit at ss,
+1.7 V and 85 C by a wide margin.
 
 The table lists every row of the specification with its limit and the worst figure over the corners
 tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high R and C) and ff_hot (ff, 85 C, 1.9 V, low R and C),
 the temperatures of the rows that name them, and the mismatch samples. "Extracted array and OTA" means
 the whole stage on transistors, with the drawn MDAC capacitor array and OTA simulated from their
 extracted netlists and the other blocks as schematics with estimated wire loads. The figures come from
-the CI run of 2026-12-21 (``.ci/run`` on a clean clone of 863d8f0, SIGNOFF PASS on the models
-configuration and on both drawn blocks).
+the CI run of b931bc0 (``.ci/run`` on a clean clone, every row met on the models configuration and on
+both drawn blocks).
 
 .. include:: results.rst
 
@@ -199,26 +211,30 @@ Other figures of the same run and of the review runs:
      - 2 at every corner
      - CI run, trim bench, extracted array and OTA
    * - Power while converting
-     - 1.67 mW at tt, 1.46 mW at ss_cold, 1.90 mW at ff_hot
+     - 1.70 mW at tt, 1.48 mW at ss_cold, 1.93 mW at ff_hot
      - CI run, sfdr bench, extracted array and OTA
    * - MDAC aperture delay, 1 Vpp and 2 Vpp (sampling instant before the fall of ph1e)
-     - 0.42 and 0.31 ns at tt, 0.50 and 0.50 ns at ss_cold, 0.37 and 0.27 ns at ff_hot
+     - 0.43 and 0.32 ns at tt, 0.58 and 0.47 ns at ss_cold, 0.37 and 0.28 ns at ff_hot
      - CI run, ramp bench, extracted array and OTA
    * - Sampling skew between the MDAC and the flash, 1 Vpp and 2 Vpp (flash instant after the MDAC's)
      - 0.01 and 0.03 ns at tt, 0.18 and 0.20 ns at ss_cold, -0.06 and -0.04 ns at ff_hot
-     - ``make review-skew`` of 2026-12-21, extracted array and OTA
+     - ``make review-skew`` of 2026-12-21 on the circuit before the OTA was redrawn, extracted array and
+       first drawn OTA
    * - Residue offset under mismatch, 10 samples at tt, mid code
-     - sigma 5.5 mV at the residue, 1.37 mV at the input in the 1 Vpp range and 2.75 mV in the 2 Vpp
-       range; 4 of 10 samples exceed 4 mV of residue error, the worst 13.4 mV
+     - sigma 6.5 mV at the residue, 1.62 mV at the input in the 1 Vpp range and 3.23 mV in the 2 Vpp
+       range; 5 of 10 samples exceed 4 mV of residue error, the worst 14.8 mV
      - ``make review-mismatch`` of 2026-12-21, extracted array and OTA
    * - Noise at 85 C, ff_hot
-     - sampled kT/C 124.5 uV and amplify phase 181.4 uV at the input, 220.0 uV in all
+     - sampled kT/C 124.4 uV and amplify phase 190.7 uV at the input, 227.7 uV in all
      - CI run, noise bench (estimate), extracted array and OTA
-   * - OTA DC gain in the amplify configuration
-     - 67.4 dB at tt, 69.2 dB at ss_cold, 64.6 dB at ff_hot
+   * - OTA DC gain in the amplify configuration, at zero residue
+     - 86.1 dB at tt, 86.0 dB at ss_cold, 84.8 dB at ff_hot
      - CI run, model bench, extracted array and OTA
+   * - Output common mode of the OTA in the amplify phase, every trim code
+     - 0.896 to 0.904 V at tt, 0.888 to 0.889 V at ss_cold, 0.900 to 0.912 V at ff_hot
+     - CI run, ac bench (clocked operating point), extracted array and OTA
    * - Closed-loop time constant and slew rate
-     - 2.80 ns and 0.21 V/ns at tt, 2.84 ns and 0.25 V/ns at ff_hot (at ss_cold the fit gives 7.3 ns)
+     - 2.80 ns and 0.29 V/ns at tt, 2.80 ns and 0.33 V/ns at ff_hot (at ss_cold the fit gives 4.1 ns)
      - CI run, model bench, extracted array and OTA
    * - Latch offset sigma, eight latches
      - 7.8 mV at tt, 7.7 mV at ss_cold, 8.4 mV at ff_hot
@@ -300,8 +316,11 @@ model leaves out the amplify-phase noise of the OTA (180 to 280 uV at the input,
 so its SNDR is that much optimistic. Its agreement with the transistors is judged on the trim sequence
 at the same code, conversion by conversion. Because the static term is fitted on a run with the same
 inputs, the row mostly tests the settling part, and the bench also prints the agreement without the
-static term. At ss_cold the output still creeps by about 0.5 mV at the end of a long amplify phase, so
-the one-pole fit there gives a time constant and a delay that are fit values rather than physical ones.
+static term. At ss_cold the output still moves by 1.1 to 1.3 mV over the last 20 ns of a long amplify
+phase (model bench of the CI run of b931bc0, extracted array and OTA), a slow tail that one pole does not
+describe, so the time constant (4.1 ns) and the delay fitted there are fit values rather than physical
+ones. A step that reaches its final value with no exponential tail, as at an output limit, is left out
+of the fit and counted; each range must keep one fitted step.
 
 Layout
 ------
@@ -323,9 +342,10 @@ configurations. The encoder is placed and routed by the stock OpenROAD flow (``m
        centroid is the row's centre, with a ring of 28 dummies and each sub-unit in its own grounded
        met3 and met4 ring
    * - ota
-     - 8,879 um2 (49 by 181 um)
-     - input pair in ABBA and BAAB rows with end dummies in its own n-well, sources and sinks
-       interdigitated with dummies, cascodes in ABBA islands, fingers of 10 to 25 um
+     - 9,574 um2 (49 by 196 um)
+     - input pair in ABBA and BAAB rows with end dummies in its own n-well, sources and the four
+       sinks interdigitated with dummies, cascodes in ABBA islands, the two cascode boosters mirrored
+       left and right with their input pairs in ABBA, fingers of 1 to 25 um
    * - encoder
      - 50 by 50 um die
      - sky130_fd_sc_hd cells, routed without violation
@@ -339,7 +359,7 @@ Limitations
 
 * Only the MDAC capacitor array and the OTA are drawn. The clock generator, the flash, the switches and
   the bias are schematics with estimated wire loads.
-* The residue stretch goal of 2 mV is missed at ss_cold and 85 C (3.52 mV).
+* The residue stretch goal of 2 mV is missed at ss_cold and 85 C (2.86 mV).
 * The model leaves out the amplify-phase noise of the OTA, and it runs at the mid trim code 4 while
   the trim picks code 2.
 

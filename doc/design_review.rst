@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. They
 worked concrete cases through it by hand and reported only faults that they could show. The plan was
 then fixed, and every fix below is in the first cut of the circuits. A second reading of the plan gave
-four more cases (S1 to S4), and the review of the first cut gave R1 to R11. Each row names the run that covers it and what that run shows today: a make
+four more cases (S1 to S4), and the review of the first cut gave R1 to R11. The review of the drawn
+core gave R12 to R23, and the rows of the last table are those worked so far, with C1 from a later
+reading of the ac bench. Each row names the run that covers it and what that run shows today: a make
 target where one is named, otherwise the CI sign-off run (``signoff run signoff/rimscale.toml``) of
-2026-12-21. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
+b931bc0. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
 figures of R1 to R10 come from the current circuit, simulated with the drawn capacitor array and OTA
 extracted unless the row says otherwise.
 
@@ -57,8 +59,9 @@ Findings
        and the generators take their references on ph2d, after the latest decision.
      - ``make review-alternating`` (+0.85 V and -0.74 V alternating at ss_cold); flash bench at ss_cold
        prints decision time and ph2d
-     - ``make review-alternating`` at ss_cold, mid code, whole stage: error 0.61 mV for +0.85 V
-       after -0.74 V and 0.14 mV the other way, no wrong code. ``make review-flash``: the latest latch
+     - ``make review-alternating`` of 2026-12-21 on the redrawn OTA, at ss_cold, mid code, whole stage
+       with the drawn array and OTA extracted: error 0.26 mV for +0.85 V after -0.74 V and 0.02 mV the
+       other way, no wrong code. ``make review-flash``: the latest latch
        decision with 1 mV at the latch comes 1.05 ns after the strobe, and ph2d rises 4.66 ns after it.
    * - DR5 range change
      - serious
@@ -75,31 +78,32 @@ Findings
        of one side and one group.
      - ``make review-switches`` sweeps the sampling path from 0.4 to 1.4 V; sfdr at every corner
      - The sampling path varies by 3.0 ohm at ss_cold and 3.3 ohm at ff_hot over 0.4 to 1.4 V
-       (limit 10 ohm). SFDR is 80.5 dB at tt, 71.2 dB at ss_cold and 80.4 dB at ff_hot (limit 66 dB).
+       (limit 10 ohm). SFDR is 88.5 dB at tt, 81.0 dB at ss_cold and 84.2 dB at ff_hot (limit 66 dB, CI
+       run of b931bc0).
    * - DR7 ac operating point
      - serious
      - In .op the switched-capacitor nodes float, so the output common mode ran to a rail. The ac deck
        runs a clocked transient first and holds those nodes at their settled voltages for .op and .ac.
      - ac bench prints both output common modes
-     - The operating-point output common mode is within 0.2 mV of the transient one at every
-       corner and code (0.904 V and 0.904 V at ff_hot, code 4). The worst differential phase margin is
-       81.1 degrees and the worst common-mode one 77.9 degrees.
+     - CI run of b931bc0: the operating-point output common mode is within 0.3 mV of the transient one
+       at every corner and code (0.907 V and 0.907 V at ff_hot, code 4). The worst differential phase
+       margin is 84.95 degrees and the worst common-mode one 63.75 degrees (ss_cold, code 7).
    * - DR8 SFDR untrimmed
      - serious
      - A part trimmed to a low code has a larger gain-like residue error than at the mid code. The sfdr
        bench runs the same trim search and converts at the chosen code.
      - sfdr bench prints the code that it used
-     - The sfdr bench used code 2 at tt and ff_hot and code 3 at ss_cold, and gave 80.5, 71.2 and
-       80.4 dB. At ss_cold the largest spur is in bin 31.
+     - CI run of b931bc0: the sfdr bench used code 2 at every corner and gave 88.5 dB (tt), 81.0 dB
+       (ss_cold) and 84.2 dB (ff_hot), the largest spur in bin 23 at each.
    * - DR9 model gaps
      - serious
      - The model lacked charge injection, switch and reference terms. It takes a static offset and gain
        error per range from an MDAC run with a 20 ns longer amplify phase, and tau and slew from the
        closed-loop steps of the same run.
      - model_agreement at every corner, printed with and without the static term
-     - CI run of 2026-12-21: the model agrees with the transistors within 0.039 mV (tt), 0.063 mV
-       (ff_hot) and 0.495 mV (ss_cold), and within 1.83, 1.46 and 2.55 mV without the static term, which
-       would miss the 1 mV row. At ss_cold the settling fit is the largest term.
+     - CI run of b931bc0: the model agrees with the transistors within 0.022 mV (tt), 0.026 mV
+       (ff_hot) and 0.198 mV (ss_cold), and within 0.61, 0.42 and 0.52 mV without the static term. At
+       ss_cold the settling fit is the largest term.
    * - DR10 CI time
      - serious
      - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
@@ -112,7 +116,7 @@ Findings
      - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones, and
        the model encodes the same way (coarse_code in rimscale/model.py).
      - logic bench over all 64 words in both ranges; planted fault majority_vote
-     - CI run of 2026-12-21: no vector disagrees over the 128 conversions, and no output is unknown
+     - CI run of b931bc0: no vector disagrees over the 128 conversions, and no output is unknown
        after reset. The planted majority vote differs from the ones count on 51 of the 64 words (the
        34 of this row counted the ones of the corrected word; the planted rule encodes the position
        of its transition) and fails the logic row.
@@ -181,47 +185,45 @@ Review of the first cut
      - blocking
      - The first cut gave 309 to 337 uV at 85 C against 250 uV, led by the folding sinks, with 0.65 pF
        of input pair on each summing node. The unit capacitor is now 1 pF (two 15.65 um sub-units), the
-       sinks run at a gm/Id near 5 (55.5 um by 3 um), the common-mode half of the sink has a quarter of
-       its gate, the pair is 300 um by 0.5 um, and every OTA current is 1.5 times the first cut's to keep
-       the settling with the larger load.
+       four sink halves run at a gm/Id near 5 (29.5 um by 1.5 um each), the pair is 300 um by 0.5 um,
+       and every OTA current is 1.5 times the first cut's to keep the settling with the larger load.
      - noise_2vpp at 85 C on every corner (noise bench)
-     - CI run of 2026-12-21, at 85 C: 209.0 uV at tt, 204.1 uV at ss_cold and 220.0 uV at ff_hot against
-       250 uV (sampled kT/C 108.5 to 124.5 uV, amplify phase 172.8 to 181.4 uV; summing-node load
-       besides the capacitors 0.67 to 0.71 pF). At ff_hot the largest contributors at the output are
-       the common-mode sink halves, the input pair and the folding sinks, about 116 to 130 uV each
-       (make datasheet-plots).
+     - CI run of b931bc0, at 85 C: 213.5 uV at tt, 205.5 uV at ss_cold and 227.7 uV at ff_hot against
+       250 uV (sampled kT/C 108.5 to 124.4 uV, amplify phase 174.6 to 190.7 uV; summing-node load
+       besides the capacitors 0.66 to 0.71 pF). At ff_hot the largest contributors at the output are
+       the four sink halves (137 to 139 uV each) and the input pair (130 uV each); the cascode boosters
+       are among the other devices (``make signoff-plots``).
    * - R2 trim reads the process
      - serious
      - The search took its guard bands from the process of the run, which a tester cannot know. One table,
        the largest drift of each code over tt, ss_cold and ff_hot, now serves every part.
      - ``make review-guardband``; residue rows at three temperatures on every corner
-     - The guard-band run of 2026-12-21 on the final circuit (drawn array and OTA extracted) gives 7.43,
-       4.19, 2.62, 1.91, 0.88, 0.84, 3.90 and 21.71 mV for codes 0 to 7, the table in rimscale/trim.py;
-       the run of 2026-12-20, before the crossing stress fixes, gave 7.76 to 20.91 mV. The bands of codes
-       6 and 7 hold a start-up transient of an ss part at -40 C and 1.7 V that two warm-up conversions
-       did not cover, and the search never reaches them. The trim picks code 2 at every corner.
-       In the CI run of 2026-12-21 the residue rows meet 4 mV at every corner and temperature, worst
-       3.52 mV (1 Vpp) and 3.46 mV (2 Vpp) at ss_cold and 85 C, 0.16 and 0.05 mV at tt and 27 C.
+     - The guard-band run of 2026-12-21 on the redrawn OTA (drawn array and OTA extracted) gives 63.38,
+       4.57, 2.08, 1.54, 0.93, 0.65, 0.41 and 0.37 mV for codes 0 to 7, the table in rimscale/trim.py.
+       Codes 0 and 1 settle too slowly at ss and -40 C, so their bands exceed the limit. The trim picks
+       code 2 at every corner. In the CI run of b931bc0 the residue rows, read at the fall of PH2E with
+       full-scale inputs, meet 4 mV at every corner and temperature, worst 2.86 mV (1 Vpp) and 2.67 mV
+       (2 Vpp) at ss_cold and 85 C.
    * - R3 ramp error is aperture delay
      - minor
      - The ramp compared each residue with the input at the fall of ph1e. It now finds the aperture
        delay of each range from its record, prints it, and compares with the input at that instant; the
        input's corners lie 10 ns past the sampling instants.
      - ramp bench (aperture_delay_1vpp_ns, aperture_delay_2vpp_ns, residue_error_*)
-     - CI run of 2026-12-21: aperture delay -0.42 ns (1 Vpp) and -0.31 ns (2 Vpp) at tt, -0.50 and
-       -0.50 ns at ss_cold, -0.37 and -0.27 ns at ff_hot; the generators' RC of R7 loads the input
-       lines and adds about 0.1 ns. Residue error against the input at that instant: 0.53 and 0.66 mV at
-       tt, 2.04 and 1.49 mV at ss_cold, 0.53 and 0.33 mV at ff_hot, the largest at the steep steps
-       between the ramp's segments.
+     - CI run of b931bc0: aperture delay -0.43 ns (1 Vpp) and -0.32 ns (2 Vpp) at tt, -0.58 and
+       -0.47 ns at ss_cold, -0.37 and -0.28 ns at ff_hot; the generators' RC of R7 loads the input
+       lines and adds about 0.1 ns. Residue error against the input at that instant: 0.39 and 0.49 mV at
+       tt, 0.29 and 0.61 mV at ss_cold, 0.17 and 0.13 mV at ff_hot.
    * - R4 device stress
      - serious
      - Nothing checked device voltages. ``make review-stress`` prints the largest gate-source, gate-drain
        and drain-source voltage of every transistor over full-scale conversions after warm-up, read from
        the simulated netlist, so it covers the extracted blocks too.
      - ``make review-stress`` (ff_hot, ss_cold); the stress bench at the crossings
-     - Final circuit (runs of 2026-12-21, schematic with the array and OTA extracted): no transistor
-       above 1.95 V at ff_hot (worst 1.943 V, a bootstrap follower), ss_cold (1.871 V) or any of the
-       eight crossings (1.741 to 1.950 V). About 31 mV of the first 2.01 V was trapezoidal ringing, so
+     - Runs of 2026-12-21, schematic with the array and OTA extracted: on the redrawn OTA no transistor
+       is above 1.95 V at ff_hot (worst 1.942 V, a bootstrap follower) or ss_cold (1.870 V); on the
+       circuit before the OTA was redrawn none was at any of the eight crossings (1.741 to 1.950 V),
+       which have not been run again. About 31 mV of the first 2.01 V was trapezoidal ringing, so
        the stress deck integrates with gear; the rest was fixed in the latches, the decode, the
        generators' clocks, the clock generator, the reset delay and the bootstrap (Design failures,
        "Device stress in the clock generator, the decode and the latches"). At 1.9 V the margin is thin:
@@ -232,15 +234,14 @@ Review of the first cut
      - No residue run had mismatch. ``make review-mismatch`` runs the trim sequence at the mid code over
        10 fixed seeds at tt and splits each sample's error into an offset and a gain-like part.
      - ``make review-mismatch``
-     - At tt, mid code, drawn array and OTA extracted (run of 2026-12-21 on the final circuit): the
-       residue offset has a spread of 5.5 mV (sigma), the same in both ranges within 0.1 mV, so it comes
-       from the summing node. Input-referred that is 1.37 mV in the 1 Vpp range (mean -0.30 mV, largest
-       -3.12 mV) and 2.75 mV in the 2 Vpp range (mean -0.60 mV, largest -6.27 mV). The gain-like part is
-       0.39 to 0.99 mV. Four of the ten samples exceed 4 mV of residue error, the worst 13.4 mV (seed 7).
-       The circuit before the crossing stress fixes and the generators' RC gave 8.0 mV sigma and six
-       samples over 4 mV. Its netlist had fewer devices, so the same seeds probably drew other values,
-       and the two runs differ about as much as ten-sample spreads can. The redundancy takes an offset of this size, but it is
-       listed in the pending list.
+     - At tt, mid code, drawn array and OTA extracted (run of 2026-12-21 on the redrawn OTA): the
+       residue offset has a spread of 6.5 mV (sigma), the same in both ranges within 0.1 mV, so it comes
+       from the summing node. Input-referred that is 1.62 mV in the 1 Vpp range (mean 0.50 mV, largest
+       3.59 mV) and 3.23 mV in the 2 Vpp range (mean 1.01 mV, largest 7.18 mV). The gain-like part is
+       0.13 to 0.49 mV. Five of the ten samples exceed 4 mV of residue error, the worst 14.8 mV (seed 4).
+       The first drawn OTA gave 5.5 mV sigma and four samples over 4 mV; the redrawn one's sinks are
+       half as long, so their threshold mismatch is larger. The redundancy takes an offset of this size,
+       but it is listed in the pending list.
    * - R6 generated bench
      - minor
      - scripts/flash_bench.py now uses whole-word names and one short function a step. It writes the
@@ -258,8 +259,9 @@ Review of the first cut
        within 0.02 ns, so each generator now takes the input through its own 510 ohm and 0.3 pF, about
        0.31 ns of lag at ss_cold (Design failures, "Sampling skew at ss_cold over budget").
      - ``make review-skew``: skew bench at every corner, tones bench at ss_cold
-     - Final circuit (runs of 2026-12-21, offset grid 0.125 ns, schematic with the array and OTA
-       extracted): skew 0.01 and 0.03 ns at tt (1 Vpp and 2 Vpp), 0.18 and 0.20 ns at ss_cold, -0.06 and
+     - Circuit before the OTA was redrawn (runs of 2026-12-21, offset grid 0.125 ns, schematic with the
+       array and the first drawn OTA extracted), not run again since: skew 0.01 and 0.03 ns at tt (1 Vpp
+       and 2 Vpp), 0.18 and 0.20 ns at ss_cold, -0.06 and
        -0.04 ns at ff_hot, where the MDAC samples 0.42 and 0.31 ns (tt), 0.57 and 0.48 ns (ss_cold) and
        0.38 and 0.28 ns (ff_hot) before the fall of ph1e. Before the generators' RC it was 0.57 and
        0.60 ns at ss_cold. The whole-stage tones at ss_cold (9.0625 MHz at -1 dBFS in the 2 Vpp range,
@@ -272,8 +274,8 @@ Review of the first cut
        noise bench now reads the sampling capacitor from a second instance of the drawn array, so the
        extracted fringe counts as signal capacitance.
      - noise_2vpp at ff_hot
-     - 220.0 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the kit's plain
-       2 x 15.65 um unit gives 878 fF there).
+     - CI run of b931bc0: 227.7 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the
+       kit's plain 2 x 15.65 um unit gives 878 fF there).
    * - R9 array edges
      - serious
      - Every sub-unit has its own grounded met3 and met4 ring, so that each capacitor sees the same edges
@@ -301,10 +303,12 @@ Review of the first cut
        drawn core": wider OTA fingers, KLU with a 1 ns step ceiling, one clocked cycle in the ac bench
        and a trim search that starts at code 2. The ac bench (4.7 against the plan's 2) and start-up
        (2.4 against 2) are over their lines of the plan's table, and every other run is within its line.
-       The CI run of 2026-12-21 on the final circuit (clean clone of 863d8f0, eight cores, empty HOME,
-       beside the crossed-corner runs) took 161.3 CPU-min and 37.3 min.
-       The clean-clone CI of 05d239c on 8 cores then passed every configuration in 31.8 min and
-       160 CPU-min.
+       With the redrawn OTA and the full-scale trim inputs the CI run of b931bc0 (clean clone, eight
+       cores, empty HOME, nothing else running) took 161.4 CPU-min and 26.8 min. By analysis time the
+       models configuration's simulations took 134.6 CPU-min (trim 34.7, sfdr 26.8, ac 20.8, flash 20.2,
+       ramp 12.3, model 10.1, start-up 8.2 and noise 1.6) and the ota configuration's 7.9 CPU-min, which
+       sweeps only the 2 Vpp range of its row. The trim bench grew most, with ten conversions a run
+       instead of six; no whole CI has been timed on two cores since c5b29de.
    * - R11 fault on a drawn array
      - serious
      - A feedback capacitor with one sub-unit too few in the schematic alone is not seen once every row
@@ -316,12 +320,44 @@ Review of the first cut
        the extracted Cf is 520.7 fF, and the model's SNDR falls to 19.5 dB at tt against 56 dB; the
        CI run's fault check counts the row as failed.
 
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 30 25 25
+
+   * - Finding
+     - Severity
+     - Failing case and fix
+     - Test or run
+     - What it shows today
+   * - R12, R13 residue read, OTA gain
+     - blocking
+     - A late read hid a 0.75% gain error. Residues are read at the PH2E fall with full-scale inputs,
+       and the OTA's cascodes are boosted.
+     - residue rows
+     - Worst 2.86 mV, ss_cold, 85 C.
+   * - C1 common-mode margin
+     - serious
+     - The dead-loop method read 68.7 degrees where a break at the CMFB gates gave 58.4. The loop now
+       breaks at cmgate.
+     - cm_phase_margin
+     - 63.75 degrees worst, ss_cold, code 7.
+   * - R16 encoder hold
+     - serious
+     - T falls 0.50 ns after the CLK rise, while the encoder's SDC assumed 10 ns. Its minimum input
+       delay is now 0.50 ns.
+     - slack_fast
+     - T hold slack 0.55 ns at the fast corner.
+
 Crossed corners
 ---------------
 
 Each block's shortest bench ran once at the crossings that the specification's ranges allow
-(``make review-crossings``, review/crossings.toml, outside CI), on the final circuit of 2026-12-21 with
-the drawn array and OTA extracted: ss, 1.7 V, -40 C; ff, 1.7 V, 85 C; sf and fs at 1.7 V, -40 C and at
+(``make review-crossings``, review/crossings.toml, outside CI), on the circuit of 2026-12-21 before the
+OTA was redrawn, with the drawn array and the first drawn OTA extracted, and has not been run again:
+ss, 1.7 V, -40 C; ff, 1.7 V, 85 C; sf and fs at 1.7 V, -40 C and at
 1.9 V, 85 C; ff with high R and C at 1.9 V, -40 C; ss with low R and C at 1.7 V, -40 C. All 152 checks
 of the table work. At every crossing the clock generator kept its orderings (ph1 falls after the latest
 decision, the DAC is held until the next stage has sampled) with 0.46 ns or more of non-overlap, the

@@ -397,9 +397,9 @@ Every residue figure read the next stage's capacitor 0.5 ns after the fall of PH
 switch had opened and the floating plate followed the MDAC output as the DAC was released, and the
 plate's own capacitance, about 0.5% of the 0.5 pF, added about 0.5% of gain to the read. That cancelled
 most of the stage's own gain error, so the rows met 4 mV with 3.52 mV. The trim sequence also stopped at
-+-0.485 V and +-0.97 V, short of full scale, and the fixture's 1 Mohm from the supply across the IBIAS
+±0.485 V and ±0.97 V, short of full scale, and the fixture's 1 Mohm from the supply across the IBIAS
 source pushed about 1 uA more than 20 uA. Read as VRESP - VRESN at the fall of PH2E, with
-+-0.499 V and +-0.998 V beside the trim inputs and exactly 20 uA, the residue at ss_cold and 85 C came
+±0.499 V and ±0.998 V beside the trim inputs and exactly 20 uA, the residue at ss_cold and 85 C came
 to 4.13 mV (1 Vpp) and 4.02 mV (2 Vpp) after trim at code 3 (``signoff sim signoff/rimscale.toml trim``,
 array and first drawn OTA extracted). The cause was the OTA, whose DC gain was near 58 dB over the swing
 at ss, 85 C, a static gain error near 0.75%, with its output common mode 31 to 63 mV above VCM.
@@ -407,7 +407,7 @@ at ss, 85 C, a static gain error near 0.75%, with its output common mode 31 to 6
 OTA gain over the residue swing
 -------------------------------
 
-The OTA now boosts its NMOS cascodes, which keeps its DC gain above 74 dB over +-0.5 V at every corner
+The OTA now boosts its NMOS cascodes, which keeps its DC gain above 74 dB over ±0.5 V at every corner
 and trim code (schematic, the OTA and its bias held at DC with the CMFB's steady state). The way there,
 with ``signoff sim`` on the schematic at each step:
 

@@ -24,38 +24,38 @@
      - met
    * - Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted)
      - at most 4 mV
-     - 3.517 mV (ss_cold temp=85)
-     - 0.1635 to 3.517 mV
+     - 2.863 mV (ss_cold temp=85)
+     - 0.1699 to 2.863 mV
      - extracted array and OTA
      - met
    * - Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted)
      - at most 4 mV
-     - 3.461 mV (ss_cold temp=85)
-     - 0.0479 to 3.461 mV
+     - 2.671 mV (ss_cold temp=85)
+     - 0.1996 to 2.671 mV
      - extracted array and OTA
      - met
    * - Residue error after trim, 1 Vpp range, stretch goal
      - at most 2 mV
-     - 3.517 mV (ss_cold temp=85)
-     - 0.1635 to 3.517 mV
+     - 2.863 mV (ss_cold temp=85)
+     - 0.1699 to 2.863 mV
      - extracted array and OTA
      - stretch missed
    * - Residue error after trim, 2 Vpp range, stretch goal
      - at most 2 mV
-     - 3.461 mV (ss_cold temp=85)
-     - 0.0479 to 3.461 mV
+     - 2.671 mV (ss_cold temp=85)
+     - 0.1996 to 2.671 mV
      - extracted array and OTA
      - stretch missed
    * - Residue error at the mid trim code before trim, 1 Vpp range (reported only)
      - reported
-     - 1.304 mV (tt temp=-40)
-     - 0.1359 to 1.304 mV
+     - 1.054 mV (ss_cold temp=85)
+     - 0.0486 to 1.054 mV
      - extracted array and OTA
      - reported
    * - Residue error at the mid trim code before trim, 2 Vpp range (reported only)
      - reported
-     - 1.382 mV (tt temp=-40)
-     - 0.0838 to 1.382 mV
+     - 0.9722 mV (ss_cold temp=85)
+     - 0.0311 to 0.9722 mV
      - extracted array and OTA
      - reported
    * - Largest flash threshold error, input-referred, 1 Vpp range (transistors)
@@ -84,62 +84,62 @@
      - met
    * - OTA differential loop phase margin, amplify configuration, 1 Vpp range, worst trim code (extracted)
      - at least 60 deg
-     - 80.22 deg (ff_hot)
-     - 80.22 to 86.94 deg
+     - 84.95 deg (ff_hot)
+     - 84.95 to 94.9 deg
      - extracted array and OTA
      - met
    * - OTA differential loop phase margin, amplify configuration, 2 Vpp range, worst trim code (extracted)
      - at least 60 deg
-     - 80.22 deg (ff_hot)
-     - 80.22 to 86.94 deg
+     - 84.95 deg (ff_hot)
+     - 84.95 to 94.9 deg
      - extracted array and OTA
      - met
    * - OTA common-mode feedback loop phase margin, amplify configuration, worst trim code
      - at least 60 deg
-     - 68.85 deg (ss_cold)
-     - 68.85 to 89.92 deg
+     - 63.75 deg (ss_cold)
+     - 63.75 to 87.34 deg
      - extracted array and OTA
      - met
    * - Clock cycles from the supply reaching 90% until the bias, common-mode loop and bootstrap capacitors give a correct conversion
      - at most 40 cycles
-     - 8 cycles (ss_cold)
-     - 6 to 8 cycles
+     - 6 cycles (ss_cold)
+     - 5 to 6 cycles
      - extracted array and OTA
      - met
    * - SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors)
      - at least 66 dB
-     - 77.56 dB (ss_cold)
-     - 77.56 to 91.67 dB
+     - 81.04 dB (ss_cold)
+     - 81.04 to 88.5 dB
      - extracted array and OTA
      - met
    * - SFDR, 2 Vpp range, stretch goal
      - at least 72 dB
-     - 77.56 dB (ss_cold)
-     - 77.56 to 91.67 dB
+     - 81.04 dB (ss_cold)
+     - 81.04 to 88.5 dB
      - extracted array and OTA
      - stretch met
    * - Input-referred noise, 2 Vpp range, 85 C: an estimate from .noise plus kT/C
      - at most 250 uV
-     - 220 uV (ff_hot temp=85)
-     - 204.1 to 220 uV
+     - 227.7 uV (ff_hot temp=85)
+     - 205.5 to 227.7 uV
      - extracted array and OTA
      - met
    * - Power at 20 MS/s while converting, bench reference excluded (transistors)
      - at most 3 mW
-     - 1.671 mW (tt)
-     - 1.671 to 1.671 mW
+     - 1.695 mW (tt)
+     - 1.695 to 1.695 mW
      - extracted array and OTA
      - met
    * - SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model)
      - at least 56 dB
-     - 65.96 dB (tt)
-     - 65.96 to 66.68 dB
+     - 66.24 dB (ff_hot)
+     - 66.24 to 66.56 dB
      - model
      - met
    * - Largest difference between model and transistors in residue error, both ranges
      - at most 1 mV
-     - 0.4954 mV (ss_cold)
-     - 0.0386 to 0.4954 mV
+     - 0.1976 mV (ss_cold)
+     - 0.02234 to 0.1976 mV
      - model and extracted array and OTA
      - met
    * - Encoder vectors that disagree with the model's encoding
@@ -180,7 +180,7 @@
      - met
    * - OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted)
      - at least 60 deg
-     - 79.65 deg (ff_hot)
-     - 79.65 to 85.91 deg
+     - 84.64 deg (ff_hot)
+     - 84.64 to 95.35 deg
      - extracted OTA
      - met

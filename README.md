@@ -20,60 +20,64 @@ encoder is SystemVerilog that runs in every transistor simulation through ngspic
 
 ## Results
 
-The rows of the specification, from the CI run of 2026-12-21 (`.ci/run` on a clean clone of 863d8f0,
-`signoff run` on each configuration in signoff/, SIGNOFF PASS on all three) at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C,
+The rows of the specification, from the CI run of b931bc0 (`.ci/run` on a clean clone, `signoff run` on
+each configuration in signoff/, every row met) at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.7 V, high R and C) and ff_hot (ff, 85 C, 1.9 V, low R and C). In the models configuration every
 transistor row simulates the schematics with the drawn capacitor array and OTA replaced by their
 extracted netlists ("extracted array and OTA"; signoff prints these rows as "on the schematic", because
 the other blocks are not drawn). The flash, the switches, the clock generator and the bias are
-schematics with estimated wire loads. The table is written by `scripts/results_table.py` from the
-run's records (`make signoff-plots`).
+schematics with estimated wire loads. Every residue figure is VRESP - VRESN at the fall of PH2E, where
+the next stage takes its sample. The table is written by `scripts/results_table.py` from the run's
+records (`make signoff-plots`).
 
 | Row | Limit | Worst (where) | Range over runs | Netlist | Status |
 |---|---|---|---|---|---|
 | Ramp conversions outside the redundancy, residues beyond 0.5 V and codes not seen, both ranges, typical (transistors) | at most 0 | 0 (tt) | 0 to 0 | extracted array and OTA | met |
 | Ramp conversions outside the redundancy, residues beyond 0.5 V and codes not seen, both ranges, every corner (transistors) | at most 0 | 0 (tt) | 0 to 0 | extracted array and OTA | met |
-| Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted) | at most 4 mV | 3.517 mV (ss_cold temp=85) | 0.1635 to 3.517 mV | extracted array and OTA | met |
-| Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted) | at most 4 mV | 3.461 mV (ss_cold temp=85) | 0.0479 to 3.461 mV | extracted array and OTA | met |
-| Residue error after trim, 1 Vpp range, stretch goal | at most 2 mV | 3.517 mV (ss_cold temp=85) | 0.1635 to 3.517 mV | extracted array and OTA | stretch missed |
-| Residue error after trim, 2 Vpp range, stretch goal | at most 2 mV | 3.461 mV (ss_cold temp=85) | 0.0479 to 3.461 mV | extracted array and OTA | stretch missed |
-| Residue error at the mid trim code before trim, 1 Vpp range (reported only) | reported | 1.304 mV (tt temp=-40) | 0.1359 to 1.304 mV | extracted array and OTA | reported |
-| Residue error at the mid trim code before trim, 2 Vpp range (reported only) | reported | 1.382 mV (tt temp=-40) | 0.0838 to 1.382 mV | extracted array and OTA | reported |
+| Residue error at the end of amplification after trim, 1 Vpp range, 20 MS/s (extracted) | at most 4 mV | 2.863 mV (ss_cold temp=85) | 0.1699 to 2.863 mV | extracted array and OTA | met |
+| Residue error at the end of amplification after trim, 2 Vpp range, 20 MS/s (extracted) | at most 4 mV | 2.671 mV (ss_cold temp=85) | 0.1996 to 2.671 mV | extracted array and OTA | met |
+| Residue error after trim, 1 Vpp range, stretch goal | at most 2 mV | 2.863 mV (ss_cold temp=85) | 0.1699 to 2.863 mV | extracted array and OTA | stretch missed |
+| Residue error after trim, 2 Vpp range, stretch goal | at most 2 mV | 2.671 mV (ss_cold temp=85) | 0.1996 to 2.671 mV | extracted array and OTA | stretch missed |
+| Residue error at the mid trim code before trim, 1 Vpp range (reported only) | reported | 1.054 mV (ss_cold temp=85) | 0.0486 to 1.054 mV | extracted array and OTA | reported |
+| Residue error at the mid trim code before trim, 2 Vpp range (reported only) | reported | 0.9722 mV (ss_cold temp=85) | 0.0311 to 0.9722 mV | extracted array and OTA | reported |
 | Largest flash threshold error, input-referred, 1 Vpp range (transistors) | at most 40 mV | 1.595 mV (ss_cold) | 1.21 to 1.595 mV | schematic | met |
 | Largest flash threshold error, input-referred, 2 Vpp range (transistors) | at most 60 mV | 4.525 mV (ss_cold) | 2.33 to 4.525 mV | schematic | met |
 | Largest flash threshold error in each of 10 fixed-seed mismatch samples, 1 Vpp range (transistors) | at most 40 mV | 21.11 mV (tt sample 8) | 5.706 to 21.11 mV | schematic | met |
 | Largest flash threshold error in each of 10 fixed-seed mismatch samples, 2 Vpp range (transistors) | at most 60 mV | 27.82 mV (tt sample 8) | 7.538 to 27.82 mV | schematic | met |
-| OTA differential loop phase margin, amplify configuration, 1 Vpp range, worst trim code (extracted) | at least 60 deg | 80.22 deg (ff_hot) | 80.22 to 86.94 deg | extracted array and OTA | met |
-| OTA differential loop phase margin, amplify configuration, 2 Vpp range, worst trim code (extracted) | at least 60 deg | 80.22 deg (ff_hot) | 80.22 to 86.94 deg | extracted array and OTA | met |
-| OTA common-mode feedback loop phase margin, amplify configuration, worst trim code | at least 60 deg | 68.85 deg (ss_cold) | 68.85 to 89.92 deg | extracted array and OTA | met |
-| Clock cycles from the supply reaching 90% until the bias, common-mode loop and bootstrap capacitors give a correct conversion | at most 40 cycles | 8 cycles (ss_cold) | 6 to 8 cycles | extracted array and OTA | met |
-| SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors) | at least 66 dB | 77.56 dB (ss_cold) | 77.56 to 91.67 dB | extracted array and OTA | met |
-| SFDR, 2 Vpp range, stretch goal | at least 72 dB | 77.56 dB (ss_cold) | 77.56 to 91.67 dB | extracted array and OTA | stretch met |
-| Input-referred noise, 2 Vpp range, 85 C: an estimate from .noise plus kT/C | at most 250 uV | 220 uV (ff_hot temp=85) | 204.1 to 220 uV | extracted array and OTA | met |
-| Power at 20 MS/s while converting, bench reference excluded (transistors) | at most 3 mW | 1.671 mW (tt) | 1.671 to 1.671 mW | extracted array and OTA | met |
-| SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model) | at least 56 dB | 65.96 dB (tt) | 65.96 to 66.68 dB | model | met |
-| Largest difference between model and transistors in residue error, both ranges | at most 1 mV | 0.4954 mV (ss_cold) | 0.0386 to 0.4954 mV | model and extracted array and OTA | met |
+| OTA differential loop phase margin, amplify configuration, 1 Vpp range, worst trim code (extracted) | at least 60 deg | 84.95 deg (ff_hot) | 84.95 to 94.9 deg | extracted array and OTA | met |
+| OTA differential loop phase margin, amplify configuration, 2 Vpp range, worst trim code (extracted) | at least 60 deg | 84.95 deg (ff_hot) | 84.95 to 94.9 deg | extracted array and OTA | met |
+| OTA common-mode feedback loop phase margin, amplify configuration, worst trim code | at least 60 deg | 63.75 deg (ss_cold) | 63.75 to 87.34 deg | extracted array and OTA | met |
+| Clock cycles from the supply reaching 90% until the bias, common-mode loop and bootstrap capacitors give a correct conversion | at most 40 cycles | 6 cycles (ss_cold) | 5 to 6 cycles | extracted array and OTA | met |
+| SFDR of the reconstructed stage output, 2 Vpp range, 9.0625 MHz, 64 coherent samples (transistors) | at least 66 dB | 81.04 dB (ss_cold) | 81.04 to 88.5 dB | extracted array and OTA | met |
+| SFDR, 2 Vpp range, stretch goal | at least 72 dB | 81.04 dB (ss_cold) | 81.04 to 88.5 dB | extracted array and OTA | stretch met |
+| Input-referred noise, 2 Vpp range, 85 C: an estimate from .noise plus kT/C | at most 250 uV | 227.7 uV (ff_hot temp=85) | 205.5 to 227.7 uV | extracted array and OTA | met |
+| Power at 20 MS/s while converting, bench reference excluded (transistors) | at most 3 mW | 1.695 mW (tt) | 1.695 to 1.695 mW | extracted array and OTA | met |
+| SNDR of the model with an ideal 9-bit back end, 2 Vpp range (model) | at least 56 dB | 66.24 dB (ff_hot) | 66.24 to 66.56 dB | model | met |
+| Largest difference between model and transistors in residue error, both ranges | at most 1 mV | 0.1976 mV (ss_cold) | 0.02234 to 0.1976 mV | model and extracted array and OTA | met |
 | Encoder vectors that disagree with the model's encoding | at most 0 | 0 (tt) | 0 to 0 | RTL (Icarus) | met |
 | Encoder outputs still unknown after reset | at most 0 | 0 (tt) | 0 to 0 | RTL (Icarus) | met |
 | Routing violations of the encoder in the stock OpenROAD flow | at most 0 | 0 (tt) | 0 to 0 | routed encoder | met |
 | Worst setup or hold slack of the routed encoder at the slow corner, 5% derate | at least 0 ns | 0.67 ns (tt) | 0.67 to 0.67 ns | routed encoder | met |
 | Worst setup or hold slack of the routed encoder at the fast corner, 5% derate | at least 0 ns | 0.203 ns (tt) | 0.203 to 0.203 ns | routed encoder | met |
 | Largest systematic difference between any sampling capacitor and the feedback capacitor of its side, bottom plate to summing node, parasitics of the drawn array included (extracted) | at most 300 ppm | 0 ppm (tt) | 0 to 0 ppm | extracted array | met |
-| OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted) | at least 60 deg | 79.65 deg (ff_hot) | 79.65 to 85.91 deg | extracted OTA | met |
+| OTA differential loop phase margin in the amplify configuration, worst trim code, drawn OTA (extracted) | at least 60 deg | 84.64 deg (ff_hot) | 84.64 to 95.35 deg | extracted OTA | met |
 
 The stage's offset under mismatch, from ten fixed-seed samples at tt (`make review-mismatch`, mid trim
-code, extracted array and OTA, run of 2026-12-21), has a sigma of 1.37 mV at the input in the 1 Vpp
-range and 2.75 mV in the 2 Vpp range (5.5 mV at the residue). The residue rows are judged without
-mismatch.
+code, extracted array and OTA, run of 2026-12-21 on the redrawn OTA), has a sigma of 1.62 mV at the
+input in the 1 Vpp range and 3.23 mV in the 2 Vpp range (6.5 mV at the residue). The residue rows are
+judged without mismatch.
 
-At the eight crossed corners of review/crossings.toml (`make review-crossings`, run of 2026-12-21,
-extracted array and OTA) every block's shortest bench works, and no transistor exceeds 1.95 V there or
-at the sign-off corners (worst 1.9497 V, ff with high R and C at 1.9 V and -40 C). The MDAC and the
-flash sample at most 0.21 ns apart at tt, ss_cold and ff_hot (`make review-skew`, run of 2026-12-21,
-extracted array and OTA).
+No transistor exceeds 1.95 V at ff_hot (worst 1.942 V) or ss_cold (1.870 V) (`make review-stress`, run
+of 2026-12-21 on the redrawn OTA, extracted array and OTA). The crossed-corner run (`make
+review-crossings`) and the skew run (`make review-skew`) were made on the circuit before the OTA was
+redrawn, with the first drawn OTA, and have not been repeated: every block's shortest bench worked at the
+eight crossed corners of review/crossings.toml, no transistor exceeded 1.95 V there (worst 1.9497 V, ff
+with high R and C at 1.9 V and -40 C), and the MDAC and the flash sampled at most 0.21 ns apart at tt,
+ss_cold and ff_hot.
 
-The trim picks code 2 at every corner. The plot shows code and residue against the input for the ramp
-at tt, from the ramp record of the same run (extracted array and OTA):
+The trim picks code 2 at every corner, with the guard bands of the redrawn OTA. The plot shows code and
+residue against the input for the ramp at tt, from the ramp record of the same run (extracted array and
+OTA):
 
 ![Ramp at tt](doc/ramp_tt.png)
 
@@ -120,9 +124,9 @@ change, the bias trim with its guard bands, the offset under mismatch and the dr
 | ramp | deck and post | whole stage, 25 conversions: a 1 Vpp ramp up, a 2 Vpp ramp down, RANGE changed inside ph1 and inside ph2 in both directions | failures by kind and range, codes seen, aperture delay of each range, residue error against the input at the effective sampling instant |
 | startup | deck and post | whole stage from a 100 ns supply ramp, +0.15 V input | cycles to the first of a run of settled conversions |
 | flash | deck (written by scripts/flash_bench.py) | clock generator and flash converting at each nominal threshold, six bench latches of the same design for the latch offsets | threshold errors, generator gains, decision time against ph2d |
-| trim | command | MDAC with its real clock, bias, switches and OTA, latch decisions from the bench 2 ns after the sample; largest residues of alternating sign in both ranges | error after trim and at the mid code, the chosen code |
+| trim | command | MDAC with its real clock, bias, switches and OTA, latch decisions from the bench 2 ns after the sample; residues of alternating sign at ±0.485 V and ±0.499 V (1 Vpp) and ±0.97 V and ±0.998 V (2 Vpp) | error after trim and at the mid code, the chosen code |
 | sfdr | command | the trim search, then 64 coherent samples of a -1 dBFS tone at 9.0625 MHz in the 2 Vpp range on the MDAC, and the whole stage for power | SFDR of (k Vref + Vres)/G, power |
-| ac | deck | amplify configuration held at its clocked operating point, every trim code, both ranges | differential and common-mode phase margin |
+| ac | deck | amplify configuration held at its clocked operating point, every trim code, both ranges; each loop broken by double injection, the common-mode loop at the CMFB sinks' gates | differential and common-mode phase margin |
 | noise | deck | the same held configuration, .noise from 1 kHz to 10 GHz, plus sampled kT/C with the sampling capacitor read from the drawn array | input-referred noise estimate and its parts |
 | ratio | deck (mdac_caps) | the drawn array alone, each bottom plate driven in turn | each capacitor, bottom plate to summing node, and the largest difference from Cf in ppm |
 | model | command | the amplify configuration, one MDAC run with longer amplify phases, the flash level, eight seeded latches and the trim sequence on transistors, then the model of rimscale/model.py | every parameter taken, the model's SNDR over 8192 coherent samples, and its agreement with the transistors with and without the static term |
@@ -152,12 +156,13 @@ mismatch samples combine the flash's generators with other draws of the same lat
 
 - The clock generator, flash, switches and bias are schematics with estimated wire loads. Only the
   capacitor array and the OTA are drawn.
-- Under mismatch the residue offset has a sigma of 5.5 mV at tt, and 4 of 10 samples exceed 4 mV of
-  residue error, the worst 13.4 mV (`make review-mismatch`).
+- Under mismatch the residue offset has a sigma of 6.5 mV at tt, and 5 of 10 samples exceed 4 mV of
+  residue error, the worst 14.8 mV (`make review-mismatch`).
 
-The offset and the missed residue stretch goal are listed in `signoff/pending`. The last whole CI timed
-on two cores (clean clone of c5b29de, an earlier circuit) took 138.5 CPU-min and 75.5 min; the CI run
-of 2026-12-21 on eight cores took 161.3 CPU-min (design review, R10).
+The offset and the missed residue stretch goal are listed in `signoff/pending`. The CI run of b931bc0 on
+eight cores took 161.4 CPU-min (user and system time of the whole run) and 26.8 min. The last whole CI
+timed on two cores (clean clone of c5b29de, an earlier circuit) took 138.5 CPU-min and 75.5 min
+(design review, R10).
 
 ## Layout of the project
 
