@@ -308,7 +308,11 @@ Review of the first cut
        models configuration's simulations took 134.6 CPU-min (trim 34.7, sfdr 26.8, ac 20.8, flash 20.2,
        ramp 12.3, model 10.1, start-up 8.2 and noise 1.6) and the ota configuration's 7.9 CPU-min, which
        sweeps only the 2 Vpp range of its row. The trim bench grew most, with ten conversions a run
-       instead of six; no whole CI has been timed on two cores since c5b29de.
+       instead of six; no whole CI has been timed on two cores since c5b29de. The CI run of 6b1df5d
+       (same simulations, eight cores) took 211.4 CPU-min and 38.5 min on a host where every ngspice
+       run took about a third longer (the ota configuration's ac run at tt: 224 s against 147 s, and
+       120 s alone on an idle host). The trim and sfdr searches now skip codes whose guard band exceeds
+       the limit, which no error can pass: twelve runs, 15.4 CPU-min in that run.
    * - R11 fault on a drawn array
      - serious
      - A feedback capacitor with one sub-unit too few in the schematic alone is not seen once every row

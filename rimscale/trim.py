@@ -11,7 +11,7 @@ LIMIT_MV = 4.0
 # ranges, for trim codes 0 to 7, over the tt, ss_cold and ff_hot processes, rounded up (make
 # review-guardband of 2026-12-21, drawn capacitor array and OTA extracted). A tester cannot tell a part's
 # process, so one table serves every part. The bands of codes 0 and 1 exceed the limit, because those codes
-# settle too slowly at ss and -40 C, so the search never takes them.
+# settle too slowly at ss and -40 C, so the search never runs or takes them.
 GUARD_BAND_MV = (63.38, 4.57, 2.08, 1.54, 0.93, 0.65, 0.41, 0.37)
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.8
@@ -73,11 +73,16 @@ def search(folder, header_path, netlist, results=None):
         return tried[code]
 
     def passes(code):
+        # a code whose band exceeds the limit fails whatever its error, so it costs no run
+        if bands[code] > LIMIT_MV:
+            print(f"search: code {code}: its guard band of {bands[code]:.2f} mV exceeds the limit, not run", flush=True)
+            return False
         return worst(code) <= LIMIT_MV - bands[code]
 
     # Step from the usual code, down while the next code passes, or up until one passes. The error
     # falls as the code rises, so this finds the lowest passing code, in two runs where the first guess
-    # is right. Code 7 is taken without a run when every lower code fails, and the rows judge it.
+    # is right, or in one where the code below cannot pass. Code 7 is taken without a run when every lower
+    # code fails, and the rows judge it.
     code = FIRST_GUESS
     if passes(code):
         while code > 0 and passes(code - 1):

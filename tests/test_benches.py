@@ -72,6 +72,29 @@ def test_search_reaches_both_ends_of_the_codes(monkeypatch):
         assert len(asked) == runs
 
 
+def test_search_never_runs_a_code_whose_band_exceeds_the_limit(monkeypatch):
+    print("bands of codes 0 and 1 above 4 mV: code 2 passes in one run; a band of exactly 4 mV is still run")
+    monkeypatch.setattr(stage, "header", lambda path, temp=None, vdd=None: "")
+    for table, wanted in (((60.0, 4.5, 2.0, 1.5, 1.0, 0.5, 0.5, 0.5), [2]),
+                          ((60.0, 4.0, 2.0, 1.5, 1.0, 0.5, 0.5, 0.5), [2, 1])):
+        monkeypatch.setattr(trim, "GUARD_BAND_MV", table)
+        asked = []
+
+        def fake(folder, header_text, netlist, code, vdd, name):
+            asked.append(code)
+            return {0: 1.0, 1: 0.5}, 1e-3
+
+        monkeypatch.setattr(trim, "residue_errors", fake)
+        assert trim.search("folder", "header", "netlist")[0] == 2
+        assert asked == wanted
+    print("a code above the band limit that would pass is not taken: the next one up is run")
+    monkeypatch.setattr(trim, "GUARD_BAND_MV", (60.0, 60.0, 4.5, 1.0, 1.0, 1.0, 1.0, 1.0))
+    asked = []
+    monkeypatch.setattr(trim, "residue_errors", lambda *args: (asked.append(args[3]) or {0: 0.1, 1: 0.1}, 1e-3))
+    assert trim.search("folder", "header", "netlist")[0] == 3
+    assert asked == [3]
+
+
 def test_search_fails_on_a_garbled_guard_band_table(monkeypatch):
     print("a table of seven bands, and one with a negative band")
     for table in ((1.0,) * 7, (1.0,) * 7 + (-0.5,)):
