@@ -109,8 +109,8 @@ Findings
      - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
        at short benches, and transients start from an initial condition on the common-mode loop.
      - CPU time of each run, read from its log
-     - See R10: the whole CI took 138.5 CPU-min and 75.5 min on two cores, every fault included but the
-       swapped reference unit's three flash runs (about 5 CPU-min), whose patch was then regenerated.
+     - See R10: the whole CI on two cores took 82.1 CPU-min and 44.0 min (clean clone of 2812e8e),
+       every fault included.
    * - DR11 bubble rule
      - minor
      - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones, and
@@ -308,11 +308,14 @@ Review of the first cut
        models configuration's simulations took 134.6 CPU-min (trim 34.7, sfdr 26.8, ac 20.8, flash 20.2,
        ramp 12.3, model 10.1, start-up 8.2 and noise 1.6) and the ota configuration's 7.9 CPU-min, which
        sweeps only the 2 Vpp range of its row. The trim bench grew most, with ten conversions a run
-       instead of six; no whole CI has been timed on two cores since c5b29de. The CI run of 6b1df5d
-       (same simulations, eight cores) took 211.4 CPU-min and 38.5 min on a host where every ngspice
-       run took about a third longer (the ota configuration's ac run at tt: 224 s against 147 s, and
-       120 s alone on an idle host). The trim and sfdr searches now skip codes whose guard band exceeds
-       the limit, which no error can pass: twelve runs, 15.4 CPU-min in that run.
+       instead of six. The CI run of 6b1df5d (same simulations, eight cores) took 211.4 CPU-min and
+       38.5 min on a host where every ngspice run took about a third longer (the ota configuration's ac
+       run at tt: 224 s against 147 s, and 120 s alone on an idle host). The trim and sfdr searches now
+       skip codes whose guard band exceeds the limit, which no error can pass: twelve runs, 15.4 CPU-min
+       in that run. A whole ``.ci/run`` on a clean clone of 2812e8e on two cores (``taskset -c 0,1``,
+       empty HOME) then passed every configuration in 44.0 min and 82.1 CPU-min; there each ngspice run
+       takes about half its time on eight busy cores (ac at tt 3.3 min, 63.2 CPU-min for the models
+       configuration's simulations).
    * - R11 fault on a drawn array
      - serious
      - A feedback capacitor with one sub-unit too few in the schematic alone is not seen once every row

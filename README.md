@@ -159,11 +159,10 @@ mismatch samples combine the flash's generators with other draws of the same lat
 - Under mismatch the residue offset has a sigma of 6.5 mV at tt, and 5 of 10 samples exceed 4 mV of
   residue error, the worst 14.8 mV (`make review-mismatch`).
 
-The offset and the missed residue stretch goal are listed in `signoff/pending`. The CI run of b931bc0 on
-eight cores took 161.4 CPU-min (user and system time of the whole run) and 26.8 min; the CI run of
-6b1df5d, the same simulations on a slower host, took 211.4 CPU-min and 38.5 min. The trim search has
-since stopped simulating codes whose guard band exceeds the limit, twelve runs fewer. The last whole CI
-timed on two cores (clean clone of c5b29de, an earlier circuit) took 138.5 CPU-min and 75.5 min
+The offset and the missed residue stretch goal are listed in `signoff/pending`. The whole CI on two
+cores (clean clone of 2812e8e, `taskset -c 0,1`, empty HOME) passed in 44.0 min and 82.1 CPU-min (user
+and system time of the whole run), against CI's 120 min and 200 CPU-min. On eight cores each ngspice
+run takes about twice as long, and the CI run of 6b1df5d there took 211.4 CPU-min and 38.5 min
 (design review, R10).
 
 ## Layout of the project
