@@ -53,7 +53,7 @@ Ports
    * - T[6:1]
      - output
      - flash thermometer code, valid from about 2 ns after the sampling instant until the latches reset,
-       0.50 ns after the rise of CLK at ff, 1.9 V, -40 C (0.64 ns at tt)
+       0.50 ns after the rise of CLK at ff, 1.9 V, -40 C (0.64 ns at tt; ``make review-clock``, below)
    * - RANGE_Q
      - output
      - the registered range
@@ -110,8 +110,8 @@ of PH2E, after which the latch outputs and the DAC switches are released.
    * - ph1 rises, generators take the input
      - ph2d + 1.38 ns (1.76 ns)
 
-The times come from the clock bench of 2026-12-21 on the final circuit (``make review-clock``, schematic
-with the estimated loads of the flash, the MDAC and the next stage).
+The times come from the clock bench run on 0919202 (``make review-clock``, schematic with the estimated
+loads of the flash, the MDAC and the next stage).
 
 Input ranges and range change
 -----------------------------
@@ -193,7 +193,7 @@ tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.7 V, high R and C) and ff_hot (ff, 85 C,
 the temperatures of the rows that name them, and the mismatch samples. "Extracted array and OTA" means
 the whole stage on transistors, with the drawn MDAC capacitor array and OTA simulated from their
 extracted netlists and the other blocks as schematics with estimated wire loads. The figures come from
-the CI run of b931bc0 (``.ci/run`` on a clean clone, every row met on the models configuration and on
+the CI run of 0919202 (``.ci/run`` on a clean clone, SIGNOFF PASS on the models configuration and on
 both drawn blocks).
 
 .. include:: results.rst
@@ -312,15 +312,21 @@ netlists as the other rows. It runs at the mid trim code 4, the nominal currents
      - An ideal 9-bit quantiser over ±0.5 V, and the output (k Vref + Vq)/G.
 
 The model's SNDR comes from 8192 coherent samples of a -1 dBFS tone at 9.0015 MHz in the 2 Vpp range. The
-model leaves out the amplify-phase noise of the OTA (180 to 280 uV at the input, about 1 dB of SNDR),
-so its SNDR is that much optimistic. Its agreement with the transistors is judged on the trim sequence
+model leaves out the amplify-phase noise of the OTA (174.6 to 190.7 uV at the input at 85 C, noise bench
+of the CI run of 0919202), which would take about 1.2 to 1.4 dB from its SNDR by estimate, so its SNDR
+is that much optimistic. Its agreement with the transistors is judged on the trim sequence
 at the same code, conversion by conversion. Because the static term is fitted on a run with the same
 inputs, the row mostly tests the settling part, and the bench also prints the agreement without the
-static term. At ss_cold the output still moves by 1.1 to 1.3 mV over the last 20 ns of a long amplify
-phase (model bench of the CI run of b931bc0, extracted array and OTA), a slow tail that one pole does not
-describe, so the time constant (4.1 ns) and the delay fitted there are fit values rather than physical
-ones. A step that reaches its final value with no exponential tail, as at an output limit, is left out
-of the fit and counted; each range must keep one fitted step.
+static term. The static term and the settling fit both come from runs of the trim sequence's own
+inputs, so the agreement is not yet judged on conversions that no fit has seen; that comparison is open
+in the project's pending list. At ss_cold the output still moves by 1.1 to 1.3 mV over the last 20 ns
+of a long amplify phase (model bench of the CI run of 0919202, extracted array and OTA), a slow tail
+that one pole does not describe, so the time constant (4.1 ns) and the delay fitted there are fit
+values rather than physical ones. A step whose error, once below 5% of the step, holds fewer than five
+points above 0.1 mV (one that lands on or crosses its final value) has no exponential tail to fit. It is
+left out of the settling fit and counted (clipped_steps), and each range must keep one fitted step. In
+the CI run no step is left out at any corner; with the planted fault short_feedback_cap (one Cf sub-unit missing, so
+the residue doubles) the four full-scale steps at ss_cold, which end near ±0.97 V, are left out.
 
 Layout
 ------
@@ -362,5 +368,7 @@ Limitations
 * The residue stretch goal of 2 mV is missed at ss_cold and 85 C (2.86 mV).
 * The model leaves out the amplify-phase noise of the OTA, and it runs at the mid trim code 4 while
   the trim picks code 2.
+* The model's agreement with the transistors is judged on the inputs that its fits were taken from.
 
-The residue offset under mismatch and the missed stretch goal are open in the project's pending list.
+The residue offset under mismatch, the missed stretch goal and the model's comparison on conversions
+that no fit has seen are open in the project's pending list.

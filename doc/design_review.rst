@@ -8,7 +8,8 @@ four more cases (S1 to S4), and the review of the first cut gave R1 to R11. The 
 core gave R12 to R23, and the rows of the last table are those worked so far, with C1 from a later
 reading of the ac bench. Each row names the run that covers it and what that run shows today: a make
 target where one is named, otherwise the CI sign-off run (``signoff run signoff/rimscale.toml``) of
-b931bc0. Figures of the rows DR1 to S4 come from the first cut's schematic where the row says so;
+0919202, whose figures are those of the run of b931bc0. Figures of the rows DR1 to S4 come from the
+first cut's schematic where the row says so;
 figures of R1 to R10 come from the current circuit, simulated with the drawn capacitor array and OTA
 extracted unless the row says otherwise.
 
@@ -79,13 +80,13 @@ Findings
      - ``make review-switches`` sweeps the sampling path from 0.4 to 1.4 V; sfdr at every corner
      - The sampling path varies by 3.0 ohm at ss_cold and 3.3 ohm at ff_hot over 0.4 to 1.4 V
        (limit 10 ohm). SFDR is 88.5 dB at tt, 81.0 dB at ss_cold and 84.2 dB at ff_hot (limit 66 dB, CI
-       run of b931bc0).
+       run of 0919202).
    * - DR7 ac operating point
      - serious
      - In .op the switched-capacitor nodes float, so the output common mode ran to a rail. The ac deck
        runs a clocked transient first and holds those nodes at their settled voltages for .op and .ac.
      - ac bench prints both output common modes
-     - CI run of b931bc0: the operating-point output common mode is within 0.3 mV of the transient one
+     - CI run of 0919202: the operating-point output common mode is within 0.3 mV of the transient one
        at every corner and code (0.907 V and 0.907 V at ff_hot, code 4). The worst differential phase
        margin is 84.95 degrees and the worst common-mode one 63.75 degrees (ss_cold, code 7).
    * - DR8 SFDR untrimmed
@@ -93,7 +94,7 @@ Findings
      - A part trimmed to a low code has a larger gain-like residue error than at the mid code. The sfdr
        bench runs the same trim search and converts at the chosen code.
      - sfdr bench prints the code that it used
-     - CI run of b931bc0: the sfdr bench used code 2 at every corner and gave 88.5 dB (tt), 81.0 dB
+     - CI run of 0919202: the sfdr bench used code 2 at every corner and gave 88.5 dB (tt), 81.0 dB
        (ss_cold) and 84.2 dB (ff_hot), the largest spur in bin 23 at each.
    * - DR9 model gaps
      - serious
@@ -101,7 +102,7 @@ Findings
        error per range from an MDAC run with a 20 ns longer amplify phase, and tau and slew from the
        closed-loop steps of the same run.
      - model_agreement at every corner, printed with and without the static term
-     - CI run of b931bc0: the model agrees with the transistors within 0.022 mV (tt), 0.026 mV
+     - CI run of 0919202: the model agrees with the transistors within 0.022 mV (tt), 0.026 mV
        (ff_hot) and 0.198 mV (ss_cold), and within 0.61, 0.42 and 0.52 mV without the static term. At
        ss_cold the settling fit is the largest term.
    * - DR10 CI time
@@ -109,14 +110,14 @@ Findings
      - The per-run limits times the runs that the rows force came to 164 to 182 CPU-min. Faults are aimed
        at short benches, and transients start from an initial condition on the common-mode loop.
      - CPU time of each run, read from its log
-     - See R10: the whole CI on two cores took 82.1 CPU-min and 44.0 min (clean clone of 2812e8e),
+     - See R10: the whole CI on two cores took 85.9 CPU-min and 45.9 min (clean clone of 0919202),
        every fault included.
    * - DR11 bubble rule
      - minor
      - A majority vote differs from the ones count that the DAC subtracts. The encoder counts ones, and
        the model encodes the same way (coarse_code in rimscale/model.py).
      - logic bench over all 64 words in both ranges; planted fault majority_vote
-     - CI run of b931bc0: no vector disagrees over the 128 conversions, and no output is unknown
+     - CI run of 0919202: no vector disagrees over the 128 conversions, and no output is unknown
        after reset. The planted majority vote differs from the ones count on 51 of the 64 words (the
        34 of this row counted the ones of the corrected word; the planted rule encodes the position
        of its transition) and fails the logic row.
@@ -188,7 +189,7 @@ Review of the first cut
        four sink halves run at a gm/Id near 5 (29.5 um by 1.5 um each), the pair is 300 um by 0.5 um,
        and every OTA current is 1.5 times the first cut's to keep the settling with the larger load.
      - noise_2vpp at 85 C on every corner (noise bench)
-     - CI run of b931bc0, at 85 C: 213.5 uV at tt, 205.5 uV at ss_cold and 227.7 uV at ff_hot against
+     - CI run of 0919202, at 85 C: 213.5 uV at tt, 205.5 uV at ss_cold and 227.7 uV at ff_hot against
        250 uV (sampled kT/C 108.5 to 124.4 uV, amplify phase 174.6 to 190.7 uV; summing-node load
        besides the capacitors 0.66 to 0.71 pF). At ff_hot the largest contributors at the output are
        the four sink halves (137 to 139 uV each) and the input pair (130 uV each); the cascode boosters
@@ -201,7 +202,7 @@ Review of the first cut
      - The guard-band run of 2026-12-21 on the redrawn OTA (drawn array and OTA extracted) gives 63.38,
        4.57, 2.08, 1.54, 0.93, 0.65, 0.41 and 0.37 mV for codes 0 to 7, the table in rimscale/trim.py.
        Codes 0 and 1 settle too slowly at ss and -40 C, so their bands exceed the limit. The trim picks
-       code 2 at every corner. In the CI run of b931bc0 the residue rows, read at the fall of PH2E with
+       code 2 at every corner. In the CI run of 0919202 the residue rows, read at the fall of PH2E with
        full-scale inputs, meet 4 mV at every corner and temperature, worst 2.86 mV (1 Vpp) and 2.67 mV
        (2 Vpp) at ss_cold and 85 C.
    * - R3 ramp error is aperture delay
@@ -210,7 +211,7 @@ Review of the first cut
        delay of each range from its record, prints it, and compares with the input at that instant; the
        input's corners lie 10 ns past the sampling instants.
      - ramp bench (aperture_delay_1vpp_ns, aperture_delay_2vpp_ns, residue_error_*)
-     - CI run of b931bc0: aperture delay -0.43 ns (1 Vpp) and -0.32 ns (2 Vpp) at tt, -0.58 and
+     - CI run of 0919202: aperture delay -0.43 ns (1 Vpp) and -0.32 ns (2 Vpp) at tt, -0.58 and
        -0.47 ns at ss_cold, -0.37 and -0.28 ns at ff_hot; the generators' RC of R7 loads the input
        lines and adds about 0.1 ns. Residue error against the input at that instant: 0.39 and 0.49 mV at
        tt, 0.29 and 0.61 mV at ss_cold, 0.17 and 0.13 mV at ff_hot.
@@ -274,7 +275,7 @@ Review of the first cut
        noise bench now reads the sampling capacitor from a second instance of the drawn array, so the
        extracted fringe counts as signal capacitance.
      - noise_2vpp at ff_hot
-     - CI run of b931bc0: 227.7 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the
+     - CI run of 0919202: 227.7 uV at ff_hot, 85 C, with Cu read as 920.9 fF from the drawn array (the
        kit's plain 2 x 15.65 um unit gives 878 fF there).
    * - R9 array edges
      - serious
@@ -313,9 +314,11 @@ Review of the first cut
        run at tt: 224 s against 147 s, and 120 s alone on an idle host). The trim and sfdr searches now
        skip codes whose guard band exceeds the limit, which no error can pass: twelve runs, 15.4 CPU-min
        in that run. A whole ``.ci/run`` on a clean clone of 2812e8e on two cores (``taskset -c 0,1``,
-       empty HOME) then passed every configuration in 44.0 min and 82.1 CPU-min; there each ngspice run
-       takes about half its time on eight busy cores (ac at tt 3.3 min, 63.2 CPU-min for the models
-       configuration's simulations).
+       empty HOME) then passed every configuration in 44.0 min and 82.1 CPU-min, and one of 0919202
+       in 45.9 min and 85.9 CPU-min. On two cores each ngspice run takes a third to a half of its time on
+       eight busy cores: in the run of 2812e8e the models configuration's ac run at tt took 3.3 min
+       (8.9 min in the run of 6b1df5d) and that configuration's simulations 63.2 CPU-min (177.8 in the
+       run of 6b1df5d, 134.6 in that of b931bc0).
    * - R11 fault on a drawn array
      - serious
      - A feedback capacitor with one sub-unit too few in the schematic alone is not seen once every row

@@ -449,3 +449,24 @@ own, array and OTA extracted). On the redrawn OTA the old method also read -273.
 at tt, a continuous phase that started a whole turn off. The CMFB sinks now take their gate from a
 port of their own (cmgate), which the MDAC ties to cmfb, the ac bench breaks the loop there by double
 injection with the fixture's next stage, and each margin is taken modulo a turn.
+
+Model bench stopped on the planted Cf fault
+-------------------------------------------
+
+After the residue read moved to the fall of PH2E, the CI run of b931bc0 did not count the planted fault
+short_feedback_cap as caught: its model bench exited at ss_cold with "the step's tail holds 2 usable
+points" instead of giving an SNDR (extracted array and OTA). With one Cf sub-unit missing the residue
+doubles, and the four full-scale steps at ss_cold end near ±0.97 V with no exponential tail to fit. The
+settling fit now leaves such steps out, counts them and still fails when a range keeps no fitted step.
+The fault run then gives a model SNDR of 19.5 dB at tt against 56 dB, and the CI run of 0919202
+catches it; the design's own steps are all fitted.
+
+CI over its CPU budget on a busy host
+-------------------------------------
+
+The CI run of 6b1df5d on eight cores took 211.4 CPU-min against 200, while the same simulations had
+taken 161.4 CPU-min in the run of b931bc0: every ngspice run of that host took about a third longer
+(the ota configuration's ac run at tt 224 s against 147 s, 120 s alone on an idle host). The trim and
+sfdr searches also simulated code 1 once a run, whose 4.57 mV guard band exceeds the 4 mV limit, so
+no result could pass. Such codes are no longer run (twelve runs, 15.4 CPU-min of that run). On two
+cores, the machines that CI must fit, the whole CI of 0919202 took 85.9 CPU-min and 45.9 min.

@@ -20,8 +20,8 @@ encoder is SystemVerilog that runs in every transistor simulation through ngspic
 
 ## Results
 
-The rows of the specification, from the CI run of b931bc0 (`.ci/run` on a clean clone, `signoff run` on
-each configuration in signoff/, every row met) at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C,
+The rows of the specification, from the CI run of 0919202 (`.ci/run` on a clean clone, two cores, empty
+HOME, `signoff run` on each configuration in signoff/, SIGNOFF PASS on all three) at the corners tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.7 V, high R and C) and ff_hot (ff, 85 C, 1.9 V, low R and C). In the models configuration every
 transistor row simulates the schematics with the drawn capacitor array and OTA replaced by their
 extracted netlists ("extracted array and OTA"; signoff prints these rows as "on the schematic", because
@@ -158,12 +158,14 @@ mismatch samples combine the flash's generators with other draws of the same lat
   capacitor array and the OTA are drawn.
 - Under mismatch the residue offset has a sigma of 6.5 mV at tt, and 5 of 10 samples exceed 4 mV of
   residue error, the worst 14.8 mV (`make review-mismatch`).
+- The model's agreement with the transistors (0.198 mV) is judged on the inputs that its static term
+  and settling fit were taken from, not yet on conversions that no fit has seen.
 
-The offset and the missed residue stretch goal are listed in `signoff/pending`. The whole CI on two
-cores (clean clone of 2812e8e, `taskset -c 0,1`, empty HOME) passed in 44.0 min and 82.1 CPU-min (user
-and system time of the whole run), against CI's 120 min and 200 CPU-min. On eight cores each ngspice
-run takes about twice as long, and the CI run of 6b1df5d there took 211.4 CPU-min and 38.5 min
-(design review, R10).
+The offset, the missed residue stretch goal and the model's comparison on conversions that no fit has
+seen are listed in `signoff/pending`. The whole CI on two cores (clean clone of 0919202, `taskset -c
+0,1`, empty HOME) passed in 45.9 min and 85.9 CPU-min (user and system time of the whole run), against
+CI's 120 min and 200 CPU-min. On eight busy cores each ngspice run takes two to three times as long,
+and the CI run of 6b1df5d there took 211.4 CPU-min and 38.5 min (design review, R10).
 
 ## Layout of the project
 
