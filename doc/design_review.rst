@@ -240,9 +240,10 @@ Review of the first cut
        from the summing node. Input-referred that is 1.62 mV in the 1 Vpp range (mean 0.50 mV, largest
        3.59 mV) and 3.23 mV in the 2 Vpp range (mean 1.01 mV, largest 7.18 mV). The gain-like part is
        0.13 to 0.49 mV. Five of the ten samples exceed 4 mV of residue error, the worst 14.8 mV (seed 4).
-       The first drawn OTA gave 5.5 mV sigma and four samples over 4 mV; the redrawn one's sinks are
-       half as long, so their threshold mismatch is larger. The redundancy takes an offset of this size,
-       but it is listed in the pending list.
+       The first drawn OTA gave 5.5 mV sigma and four samples over 4 mV. The redrawn one's sinks are
+       half as long, so their threshold mismatch is probably larger, but a sigma from ten samples has a
+       standard error near 24%, so the two figures are not shown to differ. The redundancy takes an
+       offset of this size, but it is listed in the pending list.
    * - R6 generated bench
      - minor
      - scripts/flash_bench.py now uses whole-word names and one short function a step. It writes the
